@@ -1,0 +1,97 @@
+elmcal calibration: pre-trim offset, strobe count, code and residual offset
+* Strobe k rises at 50 ns + k x 100 ns and its input changes at the falling edge before it.
+* Reset holds code 100000 for the pre-trim ramp (strobes 0 to 60), release comes at strobe 61,
+* and the residual staircase (strobes 125 to 155) starts well after the latest possible DONE.
+
+.param vcm=1.2
+
+.include cells/elmcal.spice
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vref vref_src 0 {vcm}
+rref vref_src vref 1k
+
+* STROBE AND RESET
+vstrobe strobe_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rstrobe strobe_src strobe 100
+vrst rst_src 0 pwl(0 0 6.12u 0 6.121u {vdd})
+rrst rst_src rst_n 1k
+
+* PREAMP INPUT
+* Pre-trim ramp from -30 mV in 1 mV steps, then zero, then the residual staircase from -3 mV
+* in 0.2 mV steps, one step a strobe.
+bin in_src 0 v = {vcm} + (time < 6.1u ? (-30m + 1m*floor(time/100n)) : 0)
++ + (time > 12.5u ? (-3m + 0.2m*(floor(time/100n) - 125)) : 0)
+rin in_src inp 10k
+
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
+xlogic vdd 0 strobeb rst_n out t0 t1 t2 t3 t4 t5 cal calb done elmcal_logic
+cout out 0 20f
+
+.control
+save v(vdd) v(out) v(done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(inp) v(vref)
+tran 1n 15.7u
+
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+let stair_start = 125
+
+* pre-trim offset: first strobe of the ramp with OUT high
+let first = -1
+let k = 0
+while k lt 61
+  let ts = 50n + k*100n + 40n
+  meas tran level find v(out) at=$&ts
+  if (level gt half) & (first lt 0)
+    let first = k
+  end
+  let k = k + 1
+end
+if first gt 0
+  let pretrim = -30 + (first - 0.5)
+  echo "pretrim_mv = $&pretrim"
+else
+  echo "error: OUT did not change on the pre-trim ramp"
+end
+
+* strobes from reset release to DONE
+meas tran trelease when v(rst_n)=$&half rise=1
+meas tran tdone when v(done)=$&half rise=1
+let strobes = ceil((tdone - trelease)/100n)
+echo "strobes = $&strobes"
+
+* code after DONE
+let ts = 12.4u
+let code = 0
+let weight = 1
+foreach bit t0 t1 t2 t3 t4 t5
+  meas tran level find v($bit) at=$&ts
+  if level gt half
+    let code = code + weight
+  end
+  let weight = 2*weight
+end
+echo "code = $&code"
+
+* residual: the staircase step where OUT first goes high
+let first = -1
+let k = 0
+while k lt 31
+  let ts = 50n + (stair_start + k)*100n + 40n
+  meas tran level find v(out) at=$&ts
+  if (level gt half) & (first lt 0)
+    let first = k
+  end
+  let k = k + 1
+end
+if first gt 0
+  let threshold = -3 + 0.2*(first - 0.5)
+  let residual = abs(threshold)
+  echo "threshold_mv = $&threshold"
+  echo "residual_mv = $&residual"
+else
+  echo "error: OUT did not change on the residual staircase"
+end
+.endc
+.end

@@ -1,0 +1,64 @@
+elmcal whole IP: calibration, then the pin followed through the filter
+* The pin steps between VREF + 30 mV and VREF - 30 mV at 10 us and 20 us. OUT is checked on
+* every strobe of three windows that leave the filtered pin 5 mV or more from VREF:
+* 6.5 to 10 us high, 16.5 to 20 us low and 26 to 28 us high. C2 starts at VREF.
+* Strobe k rises at 50 ns + k x 100 ns.
+
+.param vcm=1.2
+.param fclk=1e6
+
+.include cells/elmcal.spice
+
+vdd vdd 0 {vdd}
+vref vref_src 0 {vcm}
+rref vref_src vref 1k
+
+vstrobe strobe_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rstrobe strobe_src strobe 100
+vfclk fclk_src 0 pulse(0 {vdd} 20n 1n 1n {0.5/fclk - 1n} {1/fclk})
+rfclk fclk_src fclk 100
+vrst rst_src 0 pwl(0 0 0.32u 0 0.321u {vdd})
+rrst rst_src rst_n 1k
+
+vpin pin_src 0 pwl(0 {vcm + 30m} 10u {vcm + 30m} 10.001u {vcm - 30m} 20u {vcm - 30m}
++ 20.001u {vcm + 30m})
+rpin pin_src pin 10k
+
+xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal
+cout out 0 20f
+.ic v(xdut.filtered)={vcm}
+
+.control
+save v(vdd) v(out) v(done)
+tran 1n 28u
+meas tran supply find v(vdd) at=1n
+let half = supply/2
+meas tran donelevel find v(done) at=6.5u
+let wrong = 0
+let checked = 0
+let k = 65
+while k lt 280
+  let expected = -1
+  if (k ge 65) & (k lt 100)
+    let expected = 1
+  end
+  if (k ge 165) & (k lt 200)
+    let expected = 0
+  end
+  if k ge 260
+    let expected = 1
+  end
+  if expected gt -1
+    let ts = 50n + k*100n + 40n
+    meas tran level find v(out) at=$&ts
+    let checked = checked + 1
+    if (donelevel lt half) | ((level gt half) & (expected lt 1)) | ((level lt half) & (expected gt 0))
+      let wrong = wrong + 1
+    end
+  end
+  let k = k + 1
+end
+echo "checked = $&checked"
+echo "errors = $&wrong"
+.endc
+.end

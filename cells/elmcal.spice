@@ -1,0 +1,35 @@
+.include cells/elmcal_core.spice
+
+.subckt elmcal_logic VDD VSS CLK RST_N DEC T0 T1 T2 T3 T4 T5 CAL CALB DONE
+
+* INPUT BRIDGES
+ainputs [CLK RST_N DEC] [clk_d rst_n_d dec_d] threshold
+.model threshold adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
+
+* CALIBRATION STATE MACHINE
+acal [clk_d rst_n_d dec_d] [t5_d t4_d t3_d t2_d t1_d t0_d cal_d done_d] calibration
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/elmcal_cal.vvp"]
+
+* OUTPUT DRIVERS
+* The bridges only set levels. Kit buffers on VDD give the outputs real drive and the supply's ripple.
+aoutputs [t5_d t4_d t3_d t2_d t1_d t0_d cal_d done_d] [t5_a t4_a t3_a t2_a t1_a t0_a cal_a done_a] level
+.model level dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+xbt5 t5_a VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_1
+xbt4 t4_a VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_1
+xbt3 t3_a VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_1
+xbt2 t2_a VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_1
+xbt1 t1_a VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_1
+xbt0 t0_a VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_1
+xbcal cal_a VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_1
+xicalb cal_a VSS VSS VDD VDD CALB sky130_fd_sc_hd__inv_1
+xbdone done_a VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_1
+.ends elmcal_logic
+
+.subckt elmcal VDD VSS PIN VREF STROBE FCLK RST_N OUT DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+xfilter VDD VSS PIN filtered FCLK elmcal_scfilt
+xcore VDD VSS filtered VREF STROBE cal calb TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT strobeb elmcal_core
+xlogic VDD VSS strobeb RST_N OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 cal calb DONE elmcal_logic
+
+* WIRE LOADS
+cwfiltered filtered VSS 3f
+.ends elmcal

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the
+locked rows and the plan. Each finding below was worked through with a concrete failing case
+and the plan was changed. A later review of the benches added D1. The last column names the
+test or run that covers each finding, or says that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A half unit that is always on is cancelled by the search like any other offset. At tt
+       with +5.5 mV of offset the search stops on code 36 and leaves +0.93 mV, and at ff_hot
+       with the DNL budget 2.03 mV.
+     - high
+     - The trim DAC has a half unit that CAL steers to OUTN during the search and to OUTP
+       afterwards, which moves the threshold up by half a step. The logic keeps a bit on a
+       high majority, so the search ends below zero and the move centres the residual.
+     - cal bench (residual of the six seeds at every corner). The logic bench case and the
+       model case are not built yet.
+   * - R2
+     - A residual budget at 1 sigma of DNL. At 3 sigma with a 4% unit the residual reaches
+       2.06 mV at ff_hot.
+     - medium
+     - DAC unit sigma 2% or less, residual budgeted at 3 sigma (1.6 mV at 105 C).
+     - A 30-seed run of one unit against its 17-unit reference at tt, outside CI, gave 1.9%
+       (W 0.5 um, L 20 um). The trim bench with 30 seeds and the model histogram are not
+       built yet.
+   * - R3
+     - A preamp gain of 15 drops 0.75 V in each load. At 105 C, 1.62 V and VREF 1.4 V the
+       pair's drain falls below its source and the decisions go wrong.
+     - high
+     - Gain 8 (7 to 9), load drop under 0.6 V at 105 C and 1.62 V with VREF at 1.4 V.
+     - Not yet. The crossings run of decide and trim at 105 C, 1.62 V and VREF 1.4 V is
+       pending.
+   * - R4
+     - The hot side of the span has half the margin. 32 mV at tt becomes 42.8 mV at 105 C
+       against 45 mV.
+     - medium
+     - Span of 30.5 mV at tt, budget of -28% to +34%, DAC sources 20 um long.
+     - trim_span_typical, trim_span_min and trim_span_max at every corner in CI.
+   * - R5
+     - The CI estimate of 60 runs grows to 76 whole-circuit runs and 88 transients, about
+       1300 us simulated, over 100 minutes on two cores at 10 s per us.
+     - medium
+     - Budget of 1 us per 5 s of CPU for a whole-circuit run, the first run timed, C2 started
+       at VREF by an initial condition in func.
+     - The timed cal run in the README. CI's wall time is given with each change.
+   * - R6
+     - Calibration on an unsettled bias. At 30% of its current the gain falls from 10 to 3 and
+       a 10 mV latch offset moves by 2.3 mV, which picks the wrong MSB.
+     - high
+     - Bias settles within 1 us, and the datasheet asks for RST_N 10 us or more after VDD is
+       good.
+     - startup (settles in 0.90 us at tt). The cal run from a 1 us supply ramp is not built
+       yet.
+   * - R7
+     - The 63% crossing of a sampled step moves by -5.7% to +6.1% of the corner with the
+       step's phase against FCLK.
+     - medium
+     - The filter bench fits the pole to the per-clock samples of the output and reports
+       fclk ln(1/p) / 2 pi.
+     - Unit tests of the fit: a p = 8/9 staircase at two step phases gives 18.75 kHz within
+       0.5%.
+   * - R8
+     - The supply current left out the logic, so no rise in the logic's power could fail
+       the row.
+     - low
+     - The supply bench runs the synthesised logic as kit-cell transistors.
+     - Not yet. The supply bench still runs the logic as co-simulation with kit output
+       buffers, and says so on the pending list.
+   * - R9
+     - A 1 ms supply ramp feeds enough charge into the bias to start a beta multiplier whose
+       start-up leg is missing, so that fault could pass.
+     - medium
+     - A third start-up case starts with VDD on and the bias held at zero current by
+       initial conditions (tramp = 0).
+     - bias_startup at tramp = 0. With the leg disconnected in a copy the bench reported
+       20 us and a current near zero; the planted fault entry is not built yet.
+   * - R10
+     - A supply edge lifts the on-side DAC steering nodes and kicks the outputs in
+       proportion to the code's distance from 32, 2 to 4 mV at the input for a 3 sigma
+       seed. decide at code 32 cannot see it.
+     - medium
+     - The hazard is named in the DAC's description, and decide also runs with mismatch
+       seeds.
+     - Not yet. decide with six seeds at each corner, outside CI, is pending.
+   * - R11
+     - The threshold was found with the ripple on, so the staircase stopped on the lowest
+       instantaneous threshold and the ripple run tested an easier overdrive.
+     - medium
+     - The ripple is stopped during the threshold staircase and starts for the pattern.
+     - decide bench.
+   * - D1
+     - The ripple test gave each ripple phase one input polarity. 100 strobes at 10 MHz span
+       exactly 33 periods of 3.3 MHz, so each phase is met once, and a kick that upsets only
+       one polarity after one edge could fall on the polarity it cannot upset in every run.
+     - medium
+     - The 100 pattern strobes are followed by the same 100 inverted, and errors are counted
+       over all 200.
+     - decide bench.

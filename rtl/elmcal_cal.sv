@@ -1,0 +1,100 @@
+// Offset calibration of the elmcal comparator by successive approximation with majority votes.
+module elmcal_cal (
+    input  logic       clk,      // falling strobe edge (STROBEB)
+    input  logic       rst_n,    // asynchronous, active low
+    input  logic       dec,      // latch decision, held by the SR latch
+    output logic [5:0] trim,
+    output logic       cal,
+    output logic       done
+);
+
+    localparam int unsigned SettleStrobes = 2;
+    localparam int unsigned Votes = 7;
+
+    typedef enum logic [1:0] {
+        Idle,
+        Settle,
+        Search,
+        Finished
+    } state_t;
+
+    // RESET SYNCHRONISER
+    logic [1:0] rst_pipe;
+    logic       rst_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rst_pipe <= 2'b00;
+        else        rst_pipe <= {rst_pipe[0], 1'b1};
+    end
+
+    assign rst_sync_n = rst_pipe[1];
+
+    // DECISION AS A VOTE
+    // An unknown decision counts as a low vote, so the counter never goes unknown. In silicon
+    // the sampling flop settles to one level within the clock period in the same way.
+    logic vote;
+
+    assign vote = (dec === 1'b1);
+
+    // SEARCH
+    state_t     state;
+    logic [2:0] bit_index;   // bit under trial
+    logic [3:0] strobe;      // strobes spent on the bit, the first one discarded
+    logic [2:0] ones;        // high votes so far
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            state     <= Idle;
+            trim      <= 6'b100000;
+            cal       <= 1'b0;
+            done      <= 1'b0;
+            bit_index <= 3'd5;
+            strobe    <= '0;
+            ones      <= '0;
+        end else begin
+            case (state)
+                Idle: begin
+                    cal    <= 1'b1;
+                    strobe <= '0;
+                    state  <= Settle;
+                end
+
+                Settle: begin
+                    if (strobe == SettleStrobes - 1) begin
+                        strobe <= '0;
+                        state  <= Search;
+                    end else begin
+                        strobe <= strobe + 1'b1;
+                    end
+                end
+
+                Search: begin
+                    if (strobe != 0) ones <= ones + vote;
+
+                    if (strobe == Votes) begin
+                        // keep the bit on a high majority, then try the next one
+                        trim[bit_index] <= (ones + vote) > (Votes / 2);
+                        strobe <= '0;
+                        ones   <= '0;
+                        if (bit_index == 0) begin
+                            state <= Finished;
+                        end else begin
+                            trim[bit_index - 1] <= 1'b1;
+                            bit_index <= bit_index - 1'b1;
+                        end
+                    end else begin
+                        strobe <= strobe + 1'b1;
+                    end
+                end
+
+                Finished: begin
+                    cal   <= 1'b0;
+                    done  <= 1'b1;
+                end
+
+                default: state <= Idle;
+            endcase
+        end
+    end
+
+endmodule

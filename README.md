@@ -1,0 +1,72 @@
+# elmcal
+
+elmcal is a self-calibrating clocked comparator for a general-purpose SKY130 microcontroller
+pin on the 1.8 V core rail. The pin passes through a switched-capacitor low-pass filter, a
+resistively loaded NMOS preamplifier and a StrongARM latch strobed at 10 MHz. A 6-bit current
+DAC in the preamp loads cancels the offset. After reset a SystemVerilog state machine shorts
+the preamp inputs to the reference and finds the trim code by successive approximation with
+majority votes, so no firmware is involved. The residual input offset is within 2 mV.
+
+```
+          elmcal_scfilt                    elmcal_preamp                  elmcal_latch
+PIN ─► S1 ─┬─ S2 ─┬─ filtered ─► CAL mux ─► NMOS pair ─ res_high_po ─ OUTP/OUTN ─► StrongARM ─► SR ─► OUT
+          C1     C2            ▲ VREF        │ tail         ▲                        ▲ STROBE
+FCLK ─► phases                 │             │              │ elmcal_trimdac         │
+                               │   elmcal_bias ─ IPRE ──────┘ ◄── TRIM[5:0], CAL     │
+                               │             └─ IDAC ─────────────┘                  │
+RST_N ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ─────────────────────┘
+         └─► TRIM[5:0], CAL, DONE
+```
+
+## Results
+
+All figures come from schematic simulation in ngspice with the kit's models, junction areas
+and estimated wire loads. No block is laid out yet, so none is extracted. They were made by
+`signoff run signoff/elmcal.toml` at commit RESULTS_COMMIT, at the corners tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six
+fixed mismatch seeds where the row asks for them.
+
+RESULTS_TABLE
+
+The rows of the model, the logic bench, the logic's reset test and its flow are not built yet.
+They stand in `signoff/pending` with every other part that is still open, and CI prints that
+list.
+
+## Use
+
+Two commands set up and check the IP:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the logic's co-simulation and runs calibration and comparison at tt (`cal` bench), printing the pre-trim offset, the strobes to DONE, the code and the residual |
+| `make test` | the CI run: builds from source, runs the unit tests, prints `signoff/pending`, then `signoff run signoff/elmcal.toml` |
+
+`make` alone builds the generated trim DAC netlist (into `build/`, where signoff compares it
+with the committed one) and the Icarus model of the logic for `d_cosim`. `make netlists`
+refreshes the committed DAC netlist after its generator changes.
+
+The project needs these tools on PATH: `signoff`, ngspice 45 with `d_cosim` and Icarus
+Verilog, GNU make and Python 3 with NumPy (`requirements.txt`). `.ci/run` installs make and
+the Python packages and stops if a tool of the machine is missing.
+
+`signoff` is the sign-off tool of the project. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list, and `SIGNOFF FAIL` that something else failed.
+
+## Simulation cost
+
+One whole-circuit cal run at tt (15.7 us of transient, core, logic and filter clocks idle)
+took COST_CAL s of CPU, which is COST_RATE us of simulated time per CPU second. The budget is
+1 us per 5 s (0.2 us per second). The func run, which adds the filter and its 1 MHz clock,
+took COST_FUNC s for 28 us.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block, the core and top levels, and the DAC generator |
+| `rtl/` | the calibration state machine and its co-simulation wrapper |
+| `benches/` | ngspice testbenches and the filter's pole fit |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the pole fit, with their inputs in `tests/cases/` |
+| `doc/` | the design review table and the design failures |
