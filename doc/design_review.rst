@@ -30,9 +30,9 @@ test or run that covers each finding, or says that none does yet.
        2.06 mV at ff_hot.
      - medium
      - DAC unit sigma 2% or less, residual budgeted at 3 sigma (1.6 mV at 105 C).
-     - A 30-seed run of one unit against its 17-unit reference at tt, outside CI, gave 1.9%
-       (W 0.5 um, L 20 um). The trim bench with 30 seeds and the model histogram are not
-       built yet.
+     - A throw-away deck of one unit against a 16-unit reference, 30 seeds at tt, outside CI
+       and not kept, gave 1.9% (W 0.5 um, L 20 um). The trim bench with 30 seeds and the
+       model histogram are not built yet.
    * - R3
      - A preamp gain of 15 drops 0.75 V in each load. At 105 C, 1.62 V and VREF 1.4 V the
        pair's drain falls below its source and the decisions go wrong.
@@ -59,8 +59,8 @@ test or run that covers each finding, or says that none does yet.
      - high
      - Bias settles within 1 us, and the datasheet asks for RST_N 10 us or more after VDD is
        good.
-     - startup (settles in 0.90 us at tt). The cal run from a 1 us supply ramp is not built
-       yet.
+     - bias_startup (0.99 us worst, ss_cold at tramp = 0, CI run of the first cut). The cal
+       run from a 1 us supply ramp is not built yet.
    * - R7
      - The 63% crossing of a sampled step moves by -5.7% to +6.1% of the corner with the
        step's phase against FCLK.

@@ -22,11 +22,25 @@ RST_N ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ──
 
 All figures come from schematic simulation in ngspice with the kit's models, junction areas
 and estimated wire loads. No block is laid out yet, so none is extracted. They were made by
-`signoff run signoff/elmcal.toml` at commit RESULTS_COMMIT, at the corners tt (1.80 V, 27 C),
+`signoff run signoff/elmcal.toml` at commit ee3d5cb (a clean clone, `.ci/run`, 10.6 minutes of wall time on 8 cores), at the corners tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six
 fixed mismatch seeds where the row asks for them.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Residual offset after calibration (6 seeds a corner) | 2 mV at most | 1.3 mV | ff_hot, seed 2 |
+| Offset before calibration (reported) | none | -4.5 to 6.5 mV | over all seeds |
+| Strobes from reset release to DONE | 64 at most | 54 | every corner |
+| Wrong decisions at 5 mV, VCM 1.0 and 1.4 V, with and without ripple | 0 | 0 | every corner |
+| Strobe to output delay at 10 mV, VCM 1.0 V | 5 ns at most | 1.15 ns | ss_cold |
+| Filter corner error at 1 MHz and 250 kHz | 15% at most | 3.4% | ff_hot, 250 kHz |
+| Filter DC error at 1.2 V | 1 mV at most | 0.089 mV | ff_hot, 1 MHz |
+| Trim half-range at tt | 28.8 to 35.2 mV | 30.7 mV | tt |
+| Trim reach, shorter side | 20 mV at least | 25.7 mV | ss_cold |
+| Trim reach, longer side | 45 mV at most | 37.8 mV | ff_hot |
+| Supply current, logic co-simulated | 60 uA at most | 20.0 uA | tt |
+| Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner |
+| Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.99 us | ss_cold, tramp 0 |
 
 The rows of the model, the logic bench, the logic's reset test and its flow are not built yet.
 They stand in `signoff/pending` with every other part that is still open, and CI prints that
@@ -55,10 +69,12 @@ pending list, and `SIGNOFF FAIL` that something else failed.
 
 ## Simulation cost
 
-One whole-circuit cal run at tt (15.7 us of transient, core, logic and filter clocks idle)
-took COST_CAL s of CPU, which is COST_RATE us of simulated time per CPU second. The budget is
-1 us per 5 s (0.2 us per second). The func run, which adds the filter and its 1 MHz clock,
-took COST_FUNC s for 28 us.
+One whole-circuit cal run at tt (15.7 us of transient, core and logic without the filter)
+took 74 s of CPU at commit ee3d5cb (`signoff sim signoff/elmcal.toml cal --corner tt
+--samples 0`), which is 0.21 us of simulated time per CPU second. The budget is 1 us per 5 s
+of CPU (0.2 us per second), so cal meets it. The func run, which adds the filter and its
+1 MHz clock, took 181 s for 28 us (0.15 us per second) and misses it, which stands on the
+pending list.
 
 ## Layout of the project
 
