@@ -22,8 +22,8 @@ RST_N ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ──
 
 All figures come from schematic simulation in ngspice with the kit's models, junction areas
 and estimated wire loads. No block is laid out yet, so none is extracted. They were made by
-`signoff run signoff/elmcal.toml` at commit ee3d5cb (a clean clone, `.ci/run`, 10.6 minutes of wall time on 8 cores), at the corners tt (1.80 V, 27 C),
-ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six
+`signoff run signoff/elmcal.toml` at commit ee3d5cb, in `.ci/run` on a clean clone (10.6
+minutes of wall time on 8 cores), at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six
 fixed mismatch seeds where the row asks for them.
 
 | Row | Limit | Worst figure | Where |
@@ -61,7 +61,8 @@ refreshes the committed DAC netlist after its generator changes.
 
 The project needs these tools on PATH: `signoff`, ngspice 45 with `d_cosim` and Icarus
 Verilog, GNU make and Python 3 with NumPy (`requirements.txt`). `.ci/run` installs make and
-the Python packages and stops if a tool of the machine is missing.
+patch from Debian where they are missing and the Python packages from PyPI, and stops if a tool
+of the machine is missing.
 
 `signoff` is the sign-off tool of the project. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
