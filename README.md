@@ -23,8 +23,9 @@ RST_N ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ──
 All figures come from schematic simulation in ngspice with the kit's models, junction areas
 and estimated wire loads. No block is laid out yet, so none is extracted. They were made by
 `signoff run signoff/elmcal.toml` at commit ee3d5cb, in `.ci/run` on a clean clone (10.6
-minutes of wall time on 8 cores), at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six
-fixed mismatch seeds where the row asks for them.
+minutes of wall time on 8 cores), at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C,
+passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed mismatch seeds where
+the row asks for them.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
