@@ -1,11 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/elmcal.toml
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM := build/elmcal_cal.vvp
+JOBS ?= 2
+LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sim test unit signoff pending clean
+.PHONY: all netlists sim test unit signoff pending mismatch crossings layout-pictures clean
 
-all: build/elmcal_trimdac.spice $(COSIM)
+all: build/elmcal_trimdac.spice $(COSIM) $(LAYOUTS)
 
 # signoff's rebuilt check holds the committed netlist equal to this one
 build/elmcal_trimdac.spice: cells/elmcal_trimdac.py
@@ -15,6 +19,15 @@ build/elmcal_trimdac.spice: cells/elmcal_trimdac.py
 netlists: build/elmcal_trimdac.spice
 	cp build/elmcal_trimdac.spice cells/elmcal_trimdac.spice
 
+# Magic exits cleanly after a script error, so the GDS is removed first and looked for after
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	$(MAGIC) $< </dev/null >build/$*.magic.log 2>&1
+	@test -f $@ || (cat build/$*.magic.log; exit 1)
+
+build/gds/elmcal_trimdac.gds: build/elmcal_trimdac.spice
+
 $(COSIM): rtl/elmcal_cal_cosim.sv rtl/elmcal_cal.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
@@ -23,11 +36,59 @@ $(COSIM): rtl/elmcal_cal_cosim.sv rtl/elmcal_cal.sv
 sim: all
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 
+# committed pictures of the drawn blocks, rendered from the built GDS
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout-pictures: $(LAYOUTS)
+	@mkdir -p doc/figures
+	@for gds in $(LAYOUTS); do \
+	    $(PYTHON_KLAYOUT) layout/render.py $$gds doc/figures/$$(basename $$gds .gds).png || exit 1; \
+	done
+
+# calibration on 12 mismatch draws other than CI's six, at each corner, outside CI
+MISMATCH_SEED ?= 2
+mismatch: all
+	@for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) cal --corner $$corner --samples 12 --seed $(MISMATCH_SEED) \
+	        -j $(JOBS) --out build/mismatch/$$corner | grep -E '^row residual_offset' || exit 1; \
+	    for run in build/mismatch/$$corner/spec/cal/*_sample_*; do \
+	        awk -v run=$$(basename $$run) '/^code = / {code = $$3} /^residual_mv = / {residual = $$3} \
+	            END {if (code == "" || residual == "") {print run ": no code or residual"; exit 1} \
+	            print run, "code", code, "residual_mv", residual}' $$run/run.log || exit 1; \
+	    done; \
+	done
+
+# block benches at the corners beyond CI's, and the review's seed and ramp runs, outside CI
+CROSSINGS := crossings/elmcal_crossings.toml
+comma := ,
+CROSSING_CORNERS := ss_hot_1v62_high,ff_hot_1v62_low,ss_cold_low,ff_hot_high
+HOT_LOW_SUPPLY := ss_hot_1v62_high,tt_hot_1v62,ff_hot_1v62_low
+define crossing
+	@mkdir -p build/crossings
+	@echo "== $(1): signoff sim $(CROSSINGS) $(2)"
+	-@signoff sim $(CROSSINGS) $(2) -j $(JOBS) --out build/crossings/$(1) > build/crossings/$(1).log 2>&1; \
+	    status=$$?; grep -E '^row |^[a-z_]+ [a-z_0-9.]+.*:' build/crossings/$(1).log | cut -c1-400; exit $$status
+endef
+
+crossings: all
+	$(call crossing,startup,startup --corner $(CROSSING_CORNERS) --at tramp=0$(comma)1e-6)
+	$(call crossing,filter,filter --corner $(CROSSING_CORNERS) --at fclk=1e6$(comma)2.5e5)
+	$(call crossing,preamp,preamp --corner $(CROSSING_CORNERS))
+	$(call crossing,dac,dac --corner $(CROSSING_CORNERS) --samples 0)
+	$(call crossing,trim,trim --corner $(CROSSING_CORNERS))
+	$(call crossing,latch,latch --corner $(CROSSING_CORNERS))
+	$(call crossing,delay,delay --corner $(CROSSING_CORNERS))
+	$(call crossing,decide_vref_high,decide --corner $(HOT_LOW_SUPPLY) --at vcm=1.4 --at ripple=0$(comma)0.1)
+	$(call crossing,trim_vref_high,trim --corner $(HOT_LOW_SUPPLY) --at vcm=1.4)
+	$(call crossing,decide_seeds,decide --corner tt$(comma)ss_cold$(comma)ff_hot --samples 6 --at vcm=1.0$(comma)1.4 --at ripple=0.1)
+	$(call crossing,cal_ramp,cal --corner tt$(comma)ss_cold$(comma)ff_hot --samples 0 --at tramp=1e-6 --at start=5e-6)
+	$(call crossing,dac_seeds,dac --corner tt$(comma)ss_cold$(comma)ff_hot --samples 30)
+
 unit:
 	$(PYTHON) -m unittest discover -s tests
 
+# every configuration runs, and the target fails if any of them does
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

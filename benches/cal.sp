@@ -1,29 +1,44 @@
 elmcal calibration: pre-trim offset, strobe count, code and residual offset
-* Strobe k rises at 50 ns + k x 100 ns and its input changes at the falling edge before it.
-* Reset holds code 100000 for the pre-trim ramp (strobes 0 to 60), release comes at strobe 61,
-* and the residual staircase (strobes 125 to 155) starts well after the latest possible DONE.
+* Strobe k rises at {start} + 50 ns + k x 100 ns and its input changes at the falling edge
+* before it. Reset holds code 100000 for the pre-trim ramp (strobes 0 to 60), release comes at
+* strobe 61, and the residual staircase (strobes 125 to 155) starts well after the latest
+* possible DONE. With tramp above zero the supply ramps up from zero in tramp, and start
+* (a whole number of strobe periods) leaves the bias that long to settle before strobe 0.
 
 .param vcm=1.2
+.param tramp=0
+.param start=0
+.csparam start={start}
+.csparam tstop={start + 15.7u}
 
 .include cells/elmcal.spice
 
 * SUPPLIES AND REFERENCE
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd})
 vref vref_src 0 {vcm}
 rref vref_src vref 1k
 
 * STROBE AND RESET
-vstrobe strobe_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vstrobe strobe_src 0 pulse(0 {vdd} {start + 50n} 1n 1n 49n 100n)
 rstrobe strobe_src strobe 100
-vrst rst_src 0 pwl(0 0 6.12u 0 6.121u {vdd})
+vrst rst_src 0 pwl(0 0 {start + 6.12u} 0 {start + 6.121u} {vdd})
 rrst rst_src rst_n 1k
 
 * PREAMP INPUT
 * Pre-trim ramp from -30 mV in 1 mV steps, then zero, then the residual staircase from -3 mV
 * in 0.2 mV steps, one step a strobe.
-bin in_src 0 v = {vcm} + (time < 6.1u ? (-30m + 1m*floor(time/100n)) : 0)
-+ + (time > 12.5u ? (-3m + 0.2m*(floor(time/100n) - 125)) : 0)
+bin in_src 0 v = {vcm} + (time - {start} < 6.1u ? (-30m + 1m*max(floor((time - {start})/100n), 0)) : 0)
++ + (time - {start} > 12.5u ? (-3m + 0.2m*(floor((time - {start})/100n) - 125)) : 0)
 rin in_src inp 10k
+
+* FILTER AT THE PREAMP INPUT
+* INP is the filter's output with C2 and its switches, clocked at 1 MHz, as in the IP, so the
+* preamp gates see the same source in calibration and in use. The 10 kohm above sets the level
+* within 50 ns, and the pin follows the same stimulus so that the filter moves no charge.
+vfclk fclk_src 0 pulse(0 {vdd} 20n 1n 1n 499n 1u)
+rfclk fclk_src fclk 100
+rpin in_src pin 10k
+xfilter vdd 0 pin inp fclk elmcal_scfilt
 
 xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
 xlogic vdd 0 strobeb rst_n out t0 t1 t2 t3 t4 t5 cal calb done elmcal_logic
@@ -31,9 +46,10 @@ cout out 0 20f
 
 .control
 save v(vdd) v(out) v(done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(inp) v(vref)
-tran 1n 15.7u
+tran 1n $&tstop
 
-meas tran supply find v(vdd) at=1n
+let settled = tstop - 10n
+meas tran supply find v(vdd) at=$&settled
 let half = supply/2
 let stair_start = 125
 
@@ -41,7 +57,7 @@ let stair_start = 125
 let first = -1
 let k = 0
 while k lt 61
-  let ts = 50n + k*100n + 40n
+  let ts = start + 50n + k*100n + 40n
   meas tran level find v(out) at=$&ts
   if (level gt half) & (first lt 0)
     let first = k
@@ -62,7 +78,7 @@ let strobes = ceil((tdone - trelease)/100n)
 echo "strobes = $&strobes"
 
 * code after DONE
-let ts = 12.4u
+let ts = start + 12.4u
 let code = 0
 let weight = 1
 foreach bit t0 t1 t2 t3 t4 t5
@@ -78,7 +94,7 @@ echo "code = $&code"
 let first = -1
 let k = 0
 while k lt 31
-  let ts = 50n + (stair_start + k)*100n + 40n
+  let ts = start + 50n + (stair_start + k)*100n + 40n
   meas tran level find v(out) at=$&ts
   if (level gt half) & (first lt 0)
     let first = k

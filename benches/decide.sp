@@ -48,6 +48,15 @@ bin in_src 0 v = {vcm} + (time < 6u ? 0 : (time < 9.2u ? v(stair)
 + : v(hold) - 0.1m + 5m*polarity(floor(time/100n) - 92)))
 rin in_src inp 10k
 
+* FILTER AT THE PREAMP INPUT
+* INP is the filter's output with C2 and its switches, clocked at 1 MHz, as in the IP, so the
+* preamp gates see the same source in calibration and in use. The 10 kohm above sets the level
+* within 50 ns, and the pin follows the same stimulus so that the filter moves no charge.
+vfclk fclk_src 0 pulse(0 {vdd} 20n 1n 1n 499n 1u)
+rfclk fclk_src fclk 100
+rpin in_src pin 10k
+xfilter vdd 0 pin inp fclk elmcal_scfilt
+
 xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
 xlogic vdd 0 strobeb rst_n out t0 t1 t2 t3 t4 t5 cal calb done elmcal_logic
 cout out 0 20f

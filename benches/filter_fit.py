@@ -9,13 +9,14 @@ DESIGN_POLE = 8 / 9
 MIN_ROWS = 50
 MIN_PAIRS = 8
 MAX_RESIDUAL = 0.01  # of the step, rms over the fitted samples
+SETTLE = 8e-6  # s after the step left out, while the anti-alias sections settle
 
 
 class FitError(Exception):
     pass
 
 
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -27,7 +28,7 @@ def read_waveform(path):
         raise FitError(f"{path} is empty")
 
     header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise FitError(f"{path} lacks the columns {' '.join(missing)}")
 
@@ -46,7 +47,7 @@ def read_waveform(path):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise FitError(f"{path} holds a value that is not finite")
-    waveform = {name: table[:, header.index(name)] for name in COLUMNS}
+    waveform = {name: table[:, header.index(name)] for name in columns}
     # Printed times can repeat at ten digits inside an edge, so only a step back is garbage.
     if np.any(np.diff(waveform["time"]) < 0):
         raise FitError(f"{path} has time that runs backwards")
@@ -115,7 +116,7 @@ def fit_pole(values):
 def analyse(path):
     waveform = read_waveform(path)
     clock_rate, instants, values = held_samples(waveform)
-    after = values[instants > step_time(waveform)]
+    after = values[instants > step_time(waveform) + SETTLE]
     pole = fit_pole(after)
 
     f3db = clock_rate * math.log(1 / pole) / (2 * math.pi)

@@ -1,4 +1,4 @@
-.subckt elmcal_latch VDD VSS INP INN STROBE OUT OUTB STROBEB
+.subckt elmcal_latch VDD VSS INP INN STROBE OUT OUTB STROBEB IPRE
 
 * STROBE BUFFER
 xm1 STROBEB STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only drives the next inverter and 5 fF
@@ -6,10 +6,21 @@ xm2 STROBEB STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xm3 clock STROBEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falling clock only starts the reset
 xm4 clock STROBEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ rising clock starts the decision, about 6 fF of gates
 
+* INPUT STAGE
+* The StrongARM's tail step pulls its gates down by about 0.2 V on every strobe. This stage takes
+* that kick on its own loads, so it reaches neither the DAC's steering nodes, where it would turn
+* into a code-dependent offset, nor the preamp gates.
+xm32 stagen INP stagetail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 1 uA, small overlap toward the preamp
+xm33 stagep INN stagetail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 1 uA, small overlap toward the preamp
+xr1 VDD stagep VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 91 kohm, gain 3 and a drop of 0.1 V
+xr2 VDD stagen VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 91 kohm
+xm34 stagetail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, same as the preamp's
+xm35 stagetail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, 2 uA in all
+
 * STRONGARM
 xm5 tail clock VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail switch, sets the integration rate
-xm6 drainp INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, area for offset, small for kickback
-xm7 drainn INN tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, area for offset, small for kickback
+xm6 drainp stagep tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, area for offset, small for kickback
+xm7 drainn stagen tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, area for offset, small for kickback
 xm8 latchp latchn drainp VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration nfet, its offset reaches the input at 0.4
 xm9 latchn latchp drainn VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ regeneration nfet, its offset reaches the input at 0.4
 xm10 latchp latchn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ regeneration pfet, holds the losing side high
@@ -44,13 +55,4 @@ xm29 OUT stateb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 xm30 OUTB state VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few fF of load
 xm31 OUTB state VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ a few fF of load
 
-* WIRE ESTIMATES
-cwire1 clock VSS 2f
-cwire2 STROBEB VSS 1f
-cwire3 latchp VSS 1f
-cwire4 latchn VSS 1f
-cwire5 winp VSS 1f
-cwire6 winn VSS 1f
-cwire7 state VSS 1f
-cwire8 stateb VSS 1f
 .ends

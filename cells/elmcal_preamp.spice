@@ -11,12 +11,26 @@ xmuxnn INN VDD gaten VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xmuxnp INN VSS gaten VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * INPUT PAIR
-xm1 OUTN gatep tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ moderate inversion at 6 uA, gm/Id near 21, 5 um2 for matching
-xm2 OUTP gaten tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Each side is four 2.5 um units, drawn as a cross-coupled quad.
+xm1a OUTN gatep tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 10/0.5 in all, moderate inversion at 6 uA, gm/Id near 21, 5 um2 for matching
+xm1b OUTN gatep tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1c OUTN gatep tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm1d OUTN gatep tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2a OUTP gaten tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2b OUTP gaten tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2c OUTP gaten tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xm2d OUTP gaten tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * LOADS
-xrlp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=133   $ 64 kohm, gain 8 with the pair's gm
-xrln VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=133
+* Each load is four interdigitated strips in series, 66 kohm with their heads.
+xrlp1 VDD loadp1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6   $ gain 8 with the pair's gm
+xrlp2 loadp1 loadp2 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+xrlp3 loadp2 loadp3 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+xrlp4 loadp3 OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+xrln1 VDD loadn1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+xrln2 loadn1 loadn2 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+xrln3 loadn2 loadn3 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+xrln4 loadn3 OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
 
 * TAIL
 * Twelve unit devices repeated so each draws its own mismatch, 1 uA each.
@@ -33,12 +47,5 @@ xmt9 tail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xmt10 tail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt11 tail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt12 tail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-cwgp gatep VSS 2f
-cwgn gaten VSS 2f
-cwop OUTP VSS 5f
-cwon OUTN VSS 5f
-cwtail tail VSS 3f
 
 .ends elmcal_preamp

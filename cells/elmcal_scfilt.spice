@@ -44,14 +44,28 @@ xph2bn phase2 phase2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xph2cp phase2_late phase2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 xph2cn phase2_late phase2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 
+* ANTI-ALIAS STAGE
+* Two RC sections with poles near 350 kHz ahead of S1. S1 samples at one point of FCLK, so
+* interference at a harmonic of FCLK would be sampled at the same phase every clock and land
+* at DC. The 300 kohm in series moves the SC corner by 3% at 1 MHz. The sections add about
+* 1 us of delay, which the pole fit leaves out.
+xra1 IN antialias1 VSS sky130_fd_pr__res_high_po w=0.35 l=164 $ 150 kohm, poly so the leakage error stays in microvolts
+xra2 antialias1 antialias2 VSS sky130_fd_pr__res_high_po w=0.35 l=164 $ 150 kohm
+xca1a antialias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit, three a section
+xca1b antialias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca1c antialias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2a antialias2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 30 times C1, so each sample dips it by 3% of the difference
+xca2b antialias2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xca2c antialias2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
 * SAMPLING SWITCH S1
 * S1 has no dummy on C1. What such a dummy took from C1 as S1 opens, its twin on the S2 side
 * would give back as S2 closes, so the pair would only add to the 2 fF on the C1 node. The
 * charge that S1 leaves on C1 is taken back by the S2 channel as it forms.
-* The NMOS of S1 is long because at ff_hot, where it conducts most, it leaves too few electrons
-* on C1 and OUT settles 0.6 mV high at 1.2 V. At ss_cold it is off and the length does nothing.
-xs1n IN phase1 sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.0609 pd=1.42 ps=0.29 $ long to null the ff_hot error
-xs1p IN phase1_b sample VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.29 $ minimum, settles C1 in a few ns at ss_cold and 1.0 V
+* The NMOS of S1 is kept minimum. Behind the anti-alias capacitors a 0.3 um NMOS left OUT
+* 0.6 mV low at ff_hot, where it conducts most. At ss_cold it is off and its size does nothing.
+xs1n antialias2 phase1 sample VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.29 $ minimum, balances the PMOS charge at ff_hot
+xs1p antialias2 phase1_b sample VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.29 $ minimum, settles C1 in a few ns at ss_cold and 1.0 V
 
 * SHARING SWITCH S2
 * The dummies on OUT are the size of the switch, because half of it is narrower than the kit
@@ -75,6 +89,7 @@ xc2h OUT VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ C2 unit 8 of 8
 
 * WIRE ESTIMATES
 cwsample sample VSS 0.3f $ short strap from the switches to the C1 plate
+cwantialias antialias2 VSS 2f $ strap from the anti-alias array to S1
 cwout OUT VSS 2f $ route across the C2 array and on to the CAL mux
 cwphase1 phase1 VSS 0.5f $ route to the switch gates
 cwphase1b phase1_b VSS 0.5f $ route to the switch gates

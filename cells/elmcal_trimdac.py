@@ -47,7 +47,6 @@ def netlist():
             if bit == 0:
                 comment = "   $ long for 2% matching and output resistance under supply steps"
             lines.append(f"xmu{bit}_{unit} steer{bit} IDAC VSS VSS {UNIT}{comment}")
-        lines.append(f"cwsteer{bit} steer{bit} VSS 1f")
 
     lines += [
         "",
@@ -61,17 +60,8 @@ def netlist():
     lines.append(f"xmshn OUTN calbuf steerh VSS {SWITCH_N}")
     lines.append(f"xmh1 steerh IDAC halfmid VSS {UNIT}   $ upper half of the stack")
     lines.append(f"xmh2 halfmid IDAC VSS VSS {UNIT}")
-    lines.append("cwsteerh steerh VSS 1f")
 
-    lines += [
-        "",
-        "* WIRE LOADS",
-        "cwoutp OUTP VSS 5f",
-        "cwoutn OUTN VSS 5f",
-        "cwidac IDAC VSS 5f",
-        "",
-        ".ends elmcal_trimdac",
-    ]
+    lines += ["", ".ends elmcal_trimdac"]
     return "\n".join(lines) + "\n"
 
 

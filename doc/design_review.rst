@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the
 locked rows and the plan. Each finding below was worked through with a concrete failing case
-and the plan was changed. A later review of the benches added D1. The last column names the
-test or run that covers each finding, or says that none does yet.
+and the plan was changed. A later review of the benches added D1, and a review of the first
+cut added V1 and V2. The last column names the test or run that covers each finding, or says
+that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,28 @@ test or run that covers each finding, or says that none does yet.
      - The 100 pattern strobes are followed by the same 100 inverted, and errors are counted
        over all 200.
      - decide bench.
+   * - V1
+     - Pin interference aliases to DC. C1 tracks the pin within nanoseconds and S1 opens at one
+       point of FCLK, so a square at a harmonic of FCLK is sampled at the same phase every
+       clock. A 100 mVpp square at 5 MHz on a pin 10 mV above VREF moved the filtered level by
+       50 mV at tt and 1 MHz (alias bench on the first-cut filter).
+     - high
+     - Two RC sections ahead of S1 (150 kohm and 3 pF each, slow mode near 1.3 us). The pole fit
+       leaves out the first 8 us after the step, where those sections are still settling.
+     - alias_shift (project row, 5 mV at most, every corner, 1 MHz and 250 kHz, 2, 5 and
+       16 MHz): 1.72 mV worst on the schematic. filter_corner and filter_dc_error in CI.
+   * - V2
+     - The residual's margin is thin on seeds other than CI's (1.9 mV at ff_hot). The
+       StrongARM's tail step kicks the preamp outputs by about 0.2 V common mode on every
+       strobe, and the DAC's steering nodes turn it into a differential that depends on the
+       code and on CAL. At ff_hot the dynamic threshold sat 0.53 mV off the static one at code
+       32 with CAL high and 0.30 mV with CAL low, so the half unit moved the threshold by 0.30
+       mV instead of 0.53 mV.
+     - high
+     - An input stage in the latch (a 2/0.5 pair, 91 kohm loads, 2 uA from IPRE) takes the kick,
+       and the latch gains the port IPRE. The cal and decide benches drive INP through the
+       filter's output with C2. The dynamic and static thresholds then agree within 0.05 mV at
+       codes 31 and 32 with CAL high and low.
+     - ``make mismatch`` (12 seeds other than CI's at each corner, in ``doc/crossings.rst``):
+       0.5 mV worst. residual_offset in CI with the preamp, DAC and latch extracted.
+

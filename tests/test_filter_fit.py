@@ -24,11 +24,12 @@ def corner_khz(clock_rate, pole):
     return clock_rate * math.log(1 / pole) / (2 * math.pi) / 1e3
 
 
-def staircase(pole, clock_rate=1e6, step_phase=0.37, offset=0.0, cycles=130, start=1.1, final=1.2):
+def staircase(pole, clock_rate=1e6, step_phase=0.37, offset=0.0, cycles=130, start=1.1, final=1.2, antialias=0.0):
     """Rows of time, v(fclk), v(out), v(pin) as the bench writes them.
 
     FCLK rises a quarter period in, C1 samples the pin while FCLK is high, and OUT moves
-    a few ns after each falling edge, when S2 closes.
+    a few ns after each falling edge, when S2 closes. C1 sees the pin through a pole of
+    time constant antialias.
     """
     period = 1 / clock_rate
     step_time = (10 + step_phase) * period
@@ -37,13 +38,18 @@ def staircase(pole, clock_rate=1e6, step_phase=0.37, offset=0.0, cycles=130, sta
     def pin_at(time):
         return start if time < step_time else final
 
+    def sampled_at(time):
+        if time < step_time or antialias == 0:
+            return pin_at(time)
+        return final - (final - start) * math.exp(-(time - step_time) / antialias)
+
     out = start
     rows = [(0.0, 0.0, out)]
     for cycle in range(cycles):
         rise = (cycle + 0.25) * period
         fall = rise + period / 2
         rows += [(rise, 0.0, out), (rise + EDGE, vdd, out), (fall, vdd, out), (fall + EDGE, 0.0, out)]
-        out = pole * out + (1 - pole) * (pin_at(fall) + offset)
+        out = pole * out + (1 - pole) * (sampled_at(fall) + offset)
         rows.append((fall + SETTLE, 0.0, out))
 
     table = np.array(rows)
@@ -104,6 +110,19 @@ class PoleFit(unittest.TestCase):
         figures = self.analyse(staircase(math.sqrt(DESIGN_POLE)))
         self.assertAlmostEqual(figures["f3db_khz"] / 9.375, 1, delta=0.005)
         self.assertGreater(figures["corner_error_pct"], 45)
+
+    def test_anti_alias_pole_is_left_out(self):
+        figures = self.analyse(staircase(DESIGN_POLE, antialias=1.5e-6))
+        self.assertAlmostEqual(figures["f3db_khz"] / 18.75, 1, delta=0.01)
+
+    def test_anti_alias_pole_biases_a_fit_from_the_step(self):
+        settle = filter_fit.SETTLE
+        filter_fit.SETTLE = 0.0
+        try:
+            figures = self.analyse(staircase(DESIGN_POLE, antialias=1.5e-6))
+        finally:
+            filter_fit.SETTLE = settle
+        self.assertLess(figures["f3db_khz"] / 18.75, 0.95)
 
     def test_staircase_on_the_rising_edge_reads_the_same(self):
         # OUT held while FCLK is low instead: the samples move by half a period, the pole does not.

@@ -54,16 +54,17 @@ Two commands set up and check the IP:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the logic's co-simulation and runs calibration and comparison at tt (`cal` bench), printing the pre-trim offset, the strobes to DONE, the code and the residual |
-| `make test` | the CI run: builds from source, runs the unit tests, prints `signoff/pending`, then `signoff run signoff/elmcal.toml` |
+| `make test` | the CI run: builds from source, runs the unit tests, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 
 `make` alone builds the generated trim DAC netlist (into `build/`, where signoff compares it
-with the committed one) and the Icarus model of the logic for `d_cosim`. `make netlists`
-refreshes the committed DAC netlist after its generator changes.
+with the committed one), the Icarus model of the logic for `d_cosim`, and the GDS of each drawn
+block from its Magic script in `layout/`. `make netlists` refreshes the committed DAC netlist
+after its generator changes.
 
-The project needs these tools on PATH: `signoff`, ngspice 45 with `d_cosim` and Icarus
-Verilog, GNU make and Python 3 with NumPy (`requirements.txt`). `.ci/run` installs make and
-patch from Debian where they are missing and the Python packages from PyPI, and stops if a tool
-of the machine is missing.
+The project needs these tools on PATH: `signoff`, ngspice 45 with `d_cosim` and Icarus Verilog,
+Magic with the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy
+(`requirements.txt`). `.ci/run` installs make and patch from Debian where they are missing and
+the Python packages from PyPI, and stops if a tool of the machine is missing.
 
 `signoff` is the sign-off tool of the project. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
