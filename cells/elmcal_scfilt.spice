@@ -45,12 +45,12 @@ xph2cp phase2_late phase2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 xph2cn phase2_late phase2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load
 
 * ANTI-ALIAS STAGE
-* Two RC sections with poles near 350 kHz ahead of S1. S1 samples at one point of FCLK, so
-* interference at a harmonic of FCLK would be sampled at the same phase every clock and land
-* at DC. The 300 kohm in series moves the SC corner by 3% at 1 MHz. The sections add about
-* 1 us of delay, which the pole fit leaves out.
-xra1 IN antialias1 VSS sky130_fd_pr__res_high_po w=0.35 l=164 $ 150 kohm, poly so the leakage error stays in microvolts
-xra2 antialias1 antialias2 VSS sky130_fd_pr__res_high_po w=0.35 l=164 $ 150 kohm
+* Two RC sections ahead of S1, with poles near 120 kHz and 850 kHz. S1 samples at one point of
+* FCLK, so interference at a harmonic of FCLK would be sampled at the same phase every clock
+* and land at DC. The 330 kohm in series moves the SC corner by 3% at 1 MHz. The slow pole
+* still bends the first samples of a step, which the pole fit leaves out.
+xra1 IN antialias1 VSS sky130_fd_pr__res_high_po w=0.35 l=164 $ 164 kohm, poly so the leakage error stays in microvolts
+xra2 antialias1 antialias2 VSS sky130_fd_pr__res_high_po w=0.35 l=164 $ 164 kohm
 xca1a antialias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit, three a section
 xca1b antialias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xca1c antialias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
