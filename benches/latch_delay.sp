@@ -2,7 +2,8 @@ elmcal latch alone, strobe to OUT delay with 80 mV at its input
 * 80 mV is 10 mV of overdrive times the preamp's gain of 8, fed through the preamp's 64 kohm
 * loads. The sign alternates at every falling strobe edge, so strobe k rises at 50 ns + k x 100 ns
 * on a positive input for even k. Both output edges are timed twice, after 400 ns, and the
-* latch's own supply current is averaged over the same four strobes.
+* latch's own supply current is averaged over the same four strobes, and the highest level of
+* the input stage's outputs is taken there too.
 
 .param vcm={vdd - 0.4}
 .param vdiff=80m
@@ -32,7 +33,7 @@ coutb outb 0 2f
 cstrobeb strobeb 0 5f
 
 .control
-save v(vdd) v(strobe) v(out) i(vsense)
+save v(vdd) v(strobe) v(out) i(vsense) v(xlatch.stagep) v(xlatch.stagen)
 tran 0.05n 900n
 meas tran supply find v(vdd) at=10n
 let half = supply/2
@@ -45,5 +46,11 @@ echo "tpd_ns = $&worst"
 meas tran idd avg i(vsense) from=400n to=800n
 let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
+
+* input stage outputs above the supply after the StrongARM's reset
+meas tran peakp max v(xlatch.stagep) from=400n to=800n
+meas tran peakn max v(xlatch.stagen) from=400n to=800n
+let stage_over_vdd_v = max(peakp, peakn) - supply
+echo "stage_over_vdd_v = $&stage_over_vdd_v"
 .endc
 .end

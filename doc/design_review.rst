@@ -113,7 +113,7 @@ that none does yet.
        clock. A 100 mVpp square at 5 MHz on a pin 10 mV above VREF moved the filtered level by
        50 mV at tt and 1 MHz (alias bench on the first-cut filter).
      - high
-     - Two RC sections ahead of S1 (150 kohm and 3 pF each, slow mode near 1.3 us). The pole fit
+     - Two RC sections ahead of S1 (164 kohm and 3 pF each, slow mode near 1.3 us). The pole fit
        leaves out the first 8 us after the step, where those sections are still settling.
      - alias_shift (project row, 5 mV at most, every corner, 1 MHz and 250 kHz, 2, 5 and
        16 MHz): 1.72 mV worst on the schematic. filter_corner and filter_dc_error in CI.
@@ -125,10 +125,64 @@ that none does yet.
        32 with CAL high and 0.30 mV with CAL low, so the half unit moved the threshold by 0.30
        mV instead of 0.53 mV.
      - high
-     - An input stage in the latch (a 2/0.5 pair, 91 kohm loads, 2 uA from IPRE) takes the kick,
+     - An input stage in the latch (a 2/0.5 pair, 100 kohm loads, 2 uA from IPRE) takes the kick,
        and the latch gains the port IPRE. The cal and decide benches drive INP through the
        filter's output with C2. The dynamic and static thresholds then agree within 0.05 mV at
        codes 31 and 32 with CAL high and low.
      - ``make mismatch`` (12 seeds other than CI's at each corner, in ``doc/crossings.rst``):
        0.5 mV worst. residual_offset in CI with the preamp, DAC and latch extracted.
+
+Review of the changes for V1 and V2
+-----------------------------------
+
+The filter gained its anti-alias stage and the latch an input stage and the port IPRE, so the
+change went to one more reviewer, who had only the specification and the changed netlists. The
+reviewer simulated the schematics at tt, at ss with high passives and ff with low passives
+(both at -40 and 105 C, 1.62 and 1.98 V), at ff with high passives and ss with low passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - When the StrongARM resets, its input pair's channel charge lifts the input stage's
+       outputs, held only by their 100 kohm loads, above the supply on every strobe: 3.15 V at
+       ff, -40 C, 1.98 V (1.17 V above VDD), 2.76 V at tt. The stage NMOS then sees up to 2.45 V
+       from drain to source. No decision failed.
+     - medium
+     - 50 fF of MIM on each stage output. The reviewer's trial gave a peak of 2.15 V (0.17 V above
+       VDD) at that corner, an unchanged delay at ss and a settling time constant near 7 ns.
+     - latch_delay (the latch's own configuration) and strobe_delay, extracted, with the
+       capacitors drawn. The peak is not a row. It is recorded in ``doc/crossings.rst``.
+   * - W2
+     - The preamp's load drop at 105 C, 1.62 V, VREF 1.4 V, code 32 is 0.63 to 0.64 V at every
+       process corner, against the plan's 0.6 V. The pair keeps 0.20 to 0.24 V above saturation,
+       so nothing fails. The loads have since grown by 4% for gain at ss with low passives, which
+       adds about 25 mV.
+     - low
+     - None in the circuit. The budget of 0.6 V is the plan's, and the case is held by the
+       crossing runs instead.
+     - decide and trim at 105 C, 1.62 V, VREF 1.4 V at three process corners
+       (``doc/crossings.rst``).
+   * - W3
+     - Comments gave the kit's values wrongly: the stage loads are 100 kohm and its gain 2.1, the
+       anti-alias resistors 164 kohm and the sections' poles near 120 kHz and 850 kHz.
+     - low
+     - Comments corrected.
+     - Read against the netlists.
+
+Held in the reviewer's runs: the filter corner within 7.5% at both clocks and five corners (fit
+after 8 us), the DC error within 0.22 mV, a worst alias shift of 2.0 mV (ff, -40 C, 1.98 V, 2 MHz),
+the stage's headroom (0.21 V on its tail at 105 C, 1.62 V, VREF 1.4 V), the delay at ss (0.92 ns
+against 0.93 before), dynamic against static thresholds within 0.01 mV with CAL low at three
+corners and codes 31 and 32, the kick on the preamp outputs (17 mV against 257 mV before) and on
+its gates (2 mV against 36 mV), the supply current at tt (22.1 uA, analog blocks), no wrong
+decision under ripple at 1.0 and 1.4 V common mode, and the stage's offset (0.6 mV referred to
+the preamp input). The reviewer's noise estimate is 372 uVrms at tt, over the 300 uVrms stretch
+target; the noise bench is still to be built.
 

@@ -14,10 +14,13 @@ Latch
   other than CI's. Each strobe stepped the preamp outputs by about 0.2 V common mode, and the
   DAC's steering nodes on those outputs turned the step into a code-dependent differential.
   Giving the INN side a network like C2 changed nothing within the 0.05 mV resolution of the
-  measurement once INP carried C2. An input stage in the latch (a 2/0.5 pair with 91 kohm loads
+  measurement once INP carried C2. An input stage in the latch (a 2/0.5 pair with 100 kohm loads
   and a 2 uA tail from IPRE) now takes the kick, and the two thresholds agree within 0.05 mV at
   both codes and both CAL levels. On 12 seeds other than CI's at each corner the residual is
   0.5 mV or less.
+* The new input stage's outputs rose up to 1.17 V above VDD when the StrongARM reset (3.15 V at
+  ff, -40 C, 1.98 V, found by the review of the change), because the input pair's channel charge
+  lifted nodes held only by 100 kohm. Each output now carries 50 fF of MIM.
 
 * The comparator showed about 4 mV of input-referred hysteresis in the whole path (a slow ramp
   flipped OUT at +2.5 mV going up and at -1.5 mV going down, tt), and the latch alone
@@ -34,12 +37,12 @@ Filter
 * Interference on the pin at a harmonic of FCLK moved the filtered level by 50 mV (alias bench on
   the first-cut filter at tt, FCLK 1 MHz, a 100 mVpp square at 5 MHz). C1 tracked the pin within
   nanoseconds and S1 opened at one point of FCLK, so the interference was sampled at the same
-  phase every clock. Two RC sections (150 kohm of res_high_po and 3 pF of MIM each) now sit
+  phase every clock. Two RC sections (164 kohm of res_high_po and 3 pF of MIM each) now sit
   ahead of S1, and the worst shift over every corner, both clocks and 2, 5 and 16 MHz is 1.72 mV.
 * With those sections the pole fit over the whole step read 10.4% low at tt and 13.1% low at
   ss_cold, both at 1 MHz. Two equal sections in a ladder have a slow mode of about 1.3 us, not
   0.5 us, and it bent the first samples after the step. The fit now leaves out the first 8 us and
-  reads the settled pole, 6.8% low at tt. Most of what is left is the 300 kohm in series with the
+  reads the settled pole, 6.8% low at tt. Most of what is left is the 330 kohm in series with the
   10 Mohm of the switched capacitor.
 * Behind the new capacitors the DC error at ff_hot rose to 0.62 mV with S1's NMOS 0.3 um long. The
   capacitive source takes a different share of S1's channel charge than the bench's 10 kohm did.

@@ -22,6 +22,8 @@ set rail_end 7.5
 set well_end 7.7
 set x_vss_strap 7.6
 set x_vdd_strap 8.1
+set x_cap 10.83
+set y_cap 2.6
 
 # Channel levels
 set y_latch_join 1.7
@@ -80,6 +82,13 @@ proc via2 {x y} {
     square via2 $x $y 0.14
 }
 
+# The metal3 is widened to the minimum area, as the via3 landing stands alone.
+proc via3 {x y} {
+    square m3 $x $y 0.25
+    square m4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
 # Substrate or well tap along x, contacted to li and metal1
 proc tap {kind x1 y1 x2 y2} {
     set contact [dict get {psubdiff psc nsubdiff nsc} $kind]
@@ -120,7 +129,7 @@ proc place {cell names x y {orientation ""}} {
 # 0.155 um (nfet) or 0.18 um (pfet); place puts the channel centre on the given point.
 proc device {generator settings} {
     set parameters [sky130::${generator}_defaults]
-    dict set parameters guard 0
+    if {[dict exists $parameters guard]} {dict set parameters guard 0}
     foreach {key value} $settings {dict set parameters $key $value}
     box 0 0 0 0
     magic::gencell sky130::$generator prototype {*}$parameters
@@ -149,6 +158,7 @@ set buffer_n [device sky130_fd_pr__nfet_01v8 {w 0.84 l 0.15 topc 0}]
 
 # The snake's length per segment is set so that Magic extracts 100 um in all.
 set load_r [device sky130_fd_pr__res_high_po_0p35 {l 14.77 nx 7 snake 1}]
+set stage_c [device sky130_fd_pr__cap_mim_m3_1 {w 5 l 5}]
 
 # HALF OF THE CORE
 # Strips sit at l/2 + 0.145 either side of the gate, gate pads at w/2 + 0.275 (nfet) or
@@ -379,6 +389,22 @@ foreach side {-1 1} {
     hwire m2 9.3 [expr {-$x_vdd_strap}] [expr {-$top_end}]
     via1 [expr {-$top_end}] 9.3
     mcon [expr {-$top_end}] 9.3
+}
+set mirror 1
+
+# STAGE CAPACITORS
+# The capacitors stand over the loads, where only the VSS plate faces the resistor bodies and
+# the plate laps the ground strap. The right copy is flipped to keep its contact strip inside.
+place $stage_c {xc2 xc2} [expr {-$x_cap}] $y_cap
+place $stage_c {xc1 xc1} $x_cap $y_cap h
+set stage_end [expr {$x_load - 2.49}]
+foreach side {-1 1} {
+    set mirror $side
+
+    # Top plate down to the stage output
+    via2 [expr {-$stage_end}] -1.6
+    via3 [expr {-$stage_end}] -1.6
+    rect m4 [expr {-$stage_end + 0.2}] -1.8 [expr {-$stage_end - 0.58}] [expr {$y_cap - 2.0}]
 }
 set mirror 1
 
