@@ -31,16 +31,18 @@ that none does yet.
        2.06 mV at ff_hot.
      - medium
      - DAC unit sigma 2% or less, residual budgeted at 3 sigma (1.6 mV at 105 C).
-     - A throw-away deck of one unit against a 16-unit reference, 30 seeds at tt, outside CI
-       and not kept, gave 1.9% (W 0.5 um, L 20 um). The trim bench with 30 seeds and the
-       model histogram are not built yet.
+     - The DAC alone with 30 seeds at each corner, outside CI (``doc/crossings.rst``): unit
+       sigma 1.92% at tt, 2.09% at ss_cold (on the pending list) and 1.75% at ff_hot. The
+       project's row dac_midscale_dnl holds the tt figure in CI. The model histogram is not
+       built yet.
    * - R3
      - A preamp gain of 15 drops 0.75 V in each load. At 105 C, 1.62 V and VREF 1.4 V the
        pair's drain falls below its source and the decisions go wrong.
      - high
      - Gain 8 (7 to 9), load drop under 0.6 V at 105 C and 1.62 V with VREF at 1.4 V.
-     - Not yet. The crossings run of decide and trim at 105 C, 1.62 V and VREF 1.4 V is
-       pending.
+     - decide and trim at 105 C, 1.62 V and VREF 1.4 V at ss, tt and ff, outside CI
+       (``doc/crossings.rst``): no wrong decision, nominal and on six seeds, and a span of 36.0
+       mV or more.
    * - R4
      - The hot side of the span has half the margin. 32 mV at tt becomes 42.8 mV at 105 C
        against 45 mV.
@@ -60,8 +62,9 @@ that none does yet.
      - high
      - Bias settles within 1 us, and the datasheet asks for RST_N 10 us or more after VDD is
        good.
-     - bias_startup (0.99 us worst, ss_cold at tramp = 0, CI run of the first cut). The cal
-       run from a 1 us supply ramp is not built yet.
+     - bias_startup in CI. cal from a 1 us supply ramp with RST_N released 10.1 us after the
+       supply is good, at tt, ss_cold and ff_hot, outside CI (``doc/crossings.rst``): 54
+       strobes and a residual of 0.5 mV or less.
    * - R7
      - The 63% crossing of a sampled step moves by -5.7% to +6.1% of the corner with the
        step's phase against FCLK.
@@ -92,7 +95,8 @@ that none does yet.
      - medium
      - The hazard is named in the DAC's description, and decide also runs with mismatch
        seeds.
-     - Not yet. decide with six seeds at each corner, outside CI, is pending.
+     - decide with ripple on six seeds at each corner and both common modes, outside CI
+       (``doc/crossings.rst``): no wrong decision in 36 runs.
    * - R11
      - The threshold was found with the ripple on, so the staircase stopped on the lowest
        instantaneous threshold and the ripple run tested an easier overdrive.
