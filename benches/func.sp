@@ -1,8 +1,8 @@
 elmcal whole IP: calibration, then the pin followed through the filter
-* The pin steps between VREF + 30 mV and VREF - 30 mV at 10 us and 20 us. OUT is checked on
-* every strobe of three windows that leave the filtered pin 5 mV or more from VREF:
-* 6.5 to 10 us high, 16.5 to 20 us low and 26 to 28 us high. C2 starts at VREF.
-* Strobe k rises at 50 ns + k x 100 ns.
+* The pin steps between VREF + 30 mV and VREF - 30 mV at 10 us and 24 us. OUT is checked on
+* every strobe of three windows that leave the filtered pin 5 mV or more from VREF at the
+* filter's slowest corner, anti-alias delay included: 6.5 to 10 us high, 20 to 24 us low and
+* 34 to 36 us high. C2 starts at VREF. Strobe k rises at 50 ns + k x 100 ns.
 
 .param vcm=1.2
 .param fclk=1e6
@@ -20,8 +20,8 @@ rfclk fclk_src fclk 100
 vrst rst_src 0 pwl(0 0 0.32u 0 0.321u {vdd})
 rrst rst_src rst_n 1k
 
-vpin pin_src 0 pwl(0 {vcm + 30m} 10u {vcm + 30m} 10.001u {vcm - 30m} 20u {vcm - 30m}
-+ 20.001u {vcm + 30m})
+vpin pin_src 0 pwl(0 {vcm + 30m} 10u {vcm + 30m} 10.001u {vcm - 30m} 24u {vcm - 30m}
++ 24.001u {vcm + 30m})
 rpin pin_src pin 10k
 
 xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal
@@ -30,22 +30,22 @@ cout out 0 20f
 
 .control
 save v(vdd) v(out) v(done)
-tran 1n 28u
+tran 1n 36u
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 meas tran donelevel find v(done) at=6.5u
 let wrong = 0
 let checked = 0
 let k = 65
-while k lt 280
+while k lt 360
   let expected = -1
   if (k ge 65) & (k lt 100)
     let expected = 1
   end
-  if (k ge 165) & (k lt 200)
+  if (k ge 200) & (k lt 240)
     let expected = 0
   end
-  if k ge 260
+  if k ge 340
     let expected = 1
   end
   if expected gt -1

@@ -88,6 +88,11 @@ Benches
 * The cal bench's supply reading at the end of the run failed (out of interval) when the supply
   ramp was added, because the last time point lies just short of the stop time. The supply is
   read 10 ns earlier.
+* CI's first run with the anti-alias filter counted 7 wrong decisions in the func bench at
+  ss_cold. They were the first strobes of the low window, 6.5 us after the pin fell, where the
+  filtered pin still sat 3.0 mV above VREF. The filter now answers a step about 1.3 us later and
+  with a corner up to 8.5% low, and OUT was right to stay high. The pin's second step and the
+  last two windows moved 4 us and 8 us later, so that every window starts 10 us after a step.
 * The first alias bench averaged OUT over seven time constants of the filter, which took 250 s
   for one case at 1 MHz and would have taken about 17 minutes at 250 kHz. The filtered level
   settles to the mean of what C1 carries, so the bench now takes C1 as S1 opens once the
