@@ -8,40 +8,63 @@ the preamp inputs to the reference and finds the trim code by successive approxi
 majority votes, so no firmware is involved. The residual input offset is within 2 mV.
 
 ```
-          elmcal_scfilt                    elmcal_preamp                  elmcal_latch
-PIN ─► S1 ─┬─ S2 ─┬─ filtered ─► CAL mux ─► NMOS pair ─ res_high_po ─ OUTP/OUTN ─► StrongARM ─► SR ─► OUT
-          C1     C2            ▲ VREF        │ tail         ▲                        ▲ STROBE
-FCLK ─► phases                 │             │              │ elmcal_trimdac         │
-                               │   elmcal_bias ─ IPRE ──────┘ ◄── TRIM[5:0], CAL     │
-                               │             └─ IDAC ─────────────┘                  │
-RST_N ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ─────────────────────┘
+          elmcal_scfilt                                  elmcal_preamp                  elmcal_latch
+PIN ─► RC ─ RC ─► S1 ─┬─ S2 ─┬─ filtered ─► CAL mux ─► NMOS pair ─ res_high_po ─ OUTP/OUTN ─► input stage ─► StrongARM ─► SR ─► OUT
+                      C1     C2            ▲ VREF        │ tail         ▲                                      ▲ STROBE
+FCLK ─► phases                             │             │              │ elmcal_trimdac                       │
+                                           │   elmcal_bias ─ IPRE ──────┴──────────────────── IPRE ───┘        │
+                                           │             └─ IDAC ─► ◄── TRIM[5:0], CAL                         │
+RST_N ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ───────────────────────────────────────────────┘
          └─► TRIM[5:0], CAL, DONE
 ```
 
+The filter's two RC sections keep interference at a harmonic of FCLK from being sampled at one
+phase and landing at DC. The latch's input stage keeps the StrongARM's kick off the preamp
+outputs, where the DAC's steering nodes would turn it into an offset that calibration cannot
+see. The preamp, the trim DAC and the latch are drawn by Magic scripts in `layout/`.
+
+| Preamp | Trim DAC | Latch |
+|---|---|---|
+| ![preamp](doc/figures/elmcal_preamp.png) | ![trim DAC](doc/figures/elmcal_trimdac.png) | ![latch](doc/figures/elmcal_latch.png) |
+
+The pictures are rendered from the built GDS by `layout/render.py` (`make layout-pictures`).
+
 ## Results
 
-All figures come from schematic simulation in ngspice with the kit's models, junction areas
-and estimated wire loads. No block is laid out yet, so none is extracted. They were made by
-`signoff run signoff/elmcal.toml` at commit ee3d5cb, in `.ci/run` on a clean clone (10.6
-minutes of wall time on 8 cores), at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C,
-passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed mismatch seeds where
-the row asks for them.
+The figures below were made by `.ci/run` on a clean clone of commit fa501de, with an empty
+HOME and the shared folder beside it, on 8 cores: 20.5 minutes of wall time and 148 minutes of
+CPU. Later commits change only this README and the wording of `signoff/pending`. `signoff run`
+ran every row at tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V,
+105 C, passives low), with six fixed mismatch seeds where the row asks for them.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Residual offset after calibration (6 seeds a corner) | 2 mV at most | 1.3 mV | ff_hot, seed 2 |
-| Offset before calibration (reported) | none | -4.5 to 6.5 mV | over all seeds |
-| Strobes from reset release to DONE | 64 at most | 54 | every corner |
-| Wrong decisions at 5 mV, VCM 1.0 and 1.4 V, with and without ripple | 0 | 0 | every corner |
-| Strobe to output delay at 10 mV, VCM 1.0 V | 5 ns at most | 1.15 ns | ss_cold |
-| Filter corner error at 1 MHz and 250 kHz | 15% at most | 3.4% | ff_hot, 250 kHz |
-| Filter DC error at 1.2 V | 1 mV at most | 0.089 mV | ff_hot, 1 MHz |
-| Trim half-range at tt | 28.8 to 35.2 mV | 30.7 mV | tt |
-| Trim reach, shorter side | 20 mV at least | 25.7 mV | ss_cold |
-| Trim reach, longer side | 45 mV at most | 37.8 mV | ff_hot |
-| Supply current, logic co-simulated | 60 uA at most | 20.0 uA | tt |
-| Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner |
-| Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.99 us | ss_cold, tramp 0 |
+The preamp, the trim DAC and the latch were simulated from their extracted layouts, and the
+bias, the filter and the logic's kit cells from their schematics, with junction areas and
+estimated wire loads. signoff's own table calls a row "met on the schematic" as long as any block
+in its bench is a schematic, so it gives that status to every row. The Source column says what
+the row's bench held.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Residual offset after calibration (6 seeds a corner) | 2 mV at most | 0.7 mV | ff_hot, seed 1 | preamp, DAC and latch extracted |
+| Offset before calibration (reported) | none | -6.5 to 5.5 mV | over all seeds | preamp, DAC and latch extracted |
+| Strobes from reset release to DONE | 64 at most | 54 | every corner | preamp, DAC and latch extracted |
+| Wrong decisions at 5 mV, VCM 1.0 and 1.4 V, with and without ripple | 0 | 0 | every corner | preamp, DAC and latch extracted |
+| Strobe to output delay at 10 mV, VCM 1.0 V | 5 ns at most | 1.59 ns | ss_cold | preamp, DAC and latch extracted, bias schematic |
+| Filter corner error at 1 MHz and 250 kHz | 15% at most | 8.5% | ss_cold, 1 MHz | filter schematic, preamp extracted |
+| Filter DC error at 1.2 V | 1 mV at most | 0.091 mV | ff_hot, 250 kHz | filter schematic, preamp extracted |
+| Trim half-range at tt | 28.8 to 35.2 mV | 31.3 mV | tt | preamp, DAC and latch extracted, bias schematic |
+| Trim reach, shorter side | 20 mV at least | 26.4 mV | ss_cold | as above |
+| Trim reach, longer side | 45 mV at most | 38.1 mV | ff_hot | as above |
+| Supply current, logic co-simulated | 60 uA at most | 22.3 uA | tt | preamp, DAC and latch extracted |
+| Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner | preamp, DAC and latch extracted |
+| Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.99 us | ss_cold, tramp 0 | schematic |
+| Filtered level shift under pin interference (project row) | 5 mV at most | 1.72 mV | ff_hot, 250 kHz, 2 MHz | filter schematic, preamp extracted |
+
+The drawn blocks' own configurations passed with zero DRC errors, an LVS match and their rows:
+preamp gain 7.31 to 8.18 V/V against 7 to 9, latch delay with 80 mV at its input 1.59 ns or
+less against 2.5 ns, and the DAC's mid-scale DNL within 0.48 step at 3 sigma on 30 seeds at
+tt. The planted faults were caught: the bias's open start-up leg (bias_startup), the DAC's MSB
+group at half its units (trim_span_typical) and the missing via on a preamp input gate (lvs).
 
 The rows of the model, the logic bench, the logic's reset test and its flow are not built yet.
 They stand in `signoff/pending` with every other part that is still open, and CI prints that
@@ -49,22 +72,24 @@ list.
 
 ## Use
 
-Two commands set up and check the IP:
-
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic's co-simulation and runs calibration and comparison at tt (`cal` bench), printing the pre-trim offset, the strobes to DONE, the code and the residual |
+| `make` | builds the generated trim DAC netlist (into `build/`, where signoff compares it with the committed one), the Icarus model of the logic for `d_cosim`, and the GDS of each drawn block from its Magic script |
+| `make sim` | runs calibration and comparison at tt (`cal` bench), printing the pre-trim offset, the strobes to DONE, the code and the residual |
 | `make test` | the CI run: builds from source, runs the unit tests, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
+| `make mismatch` | calibration on 12 mismatch seeds other than CI's at each corner, printing each seed's code and residual (outside CI) |
+| `make crossings` | each block's bench at the corners beyond CI's, and the seed and supply-ramp runs of the design review, from `crossings/elmcal_crossings.toml` (outside CI) |
+| `make netlists` | refreshes the committed DAC netlist after its generator changes |
+| `make layout-pictures` | renders the committed layout pictures from the built GDS |
 
-`make` alone builds the generated trim DAC netlist (into `build/`, where signoff compares it
-with the committed one), the Icarus model of the logic for `d_cosim`, and the GDS of each drawn
-block from its Magic script in `layout/`. `make netlists` refreshes the committed DAC netlist
-after its generator changes.
+`JOBS` sets the cores of `make mismatch` and `make crossings` (2 by default). Their results,
+with the commands, are in `doc/crossings.rst`.
 
 The project needs these tools on PATH: `signoff`, ngspice 45 with `d_cosim` and Icarus Verilog,
 Magic with the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy
-(`requirements.txt`). `.ci/run` installs make and patch from Debian where they are missing and
-the Python packages from PyPI, and stops if a tool of the machine is missing.
+(`requirements.txt`). The layout pictures need a Python with the `klayout` module
+(`$PYTHON_EXE`). `.ci/run` installs make and patch from Debian where they are missing and the
+Python packages from PyPI, and stops if a tool of the machine is missing.
 
 `signoff` is the sign-off tool of the project. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
@@ -72,20 +97,22 @@ pending list, and `SIGNOFF FAIL` that something else failed.
 
 ## Simulation cost
 
-One whole-circuit cal run at tt (15.7 us of transient, core and logic without the filter)
-took 74 s of CPU at commit ee3d5cb (`signoff sim signoff/elmcal.toml cal --corner tt
---samples 0`), which is 0.21 us of simulated time per CPU second. The budget is 1 us per 5 s
-of CPU (0.2 us per second), so cal meets it. The func run, which adds the filter and its
-1 MHz clock, took 181 s for 28 us (0.15 us per second) and misses it, which stands on the
-pending list.
+Whole-circuit runs are slower than the budget of 1 us of simulated time for every 5 s of CPU
+(0.2 us per second) since the drawn blocks are extracted and the cal and decide benches carry
+the filter at the preamp input. At commit fa501de one cal run at tt (15.7 us) took 136 s of CPU
+(`signoff sim signoff/elmcal.toml cal --corner tt --samples 0`), 0.12 us per second, and one
+func run at tt (36 us) took 268 s, 0.13 us per second. CI still ends in about 20 minutes on 8
+cores. The shortfall stands on the pending list.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the core and top levels, and the DAC generator |
+| `layout/` | one Magic script a drawn block, and the picture renderer |
 | `rtl/` | the calibration state machine and its co-simulation wrapper |
-| `benches/` | ngspice testbenches and the filter's pole fit |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the pole fit, with their inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failures |
+| `benches/` | ngspice testbenches, the filter's pole fit and the alias measurement |
+| `signoff/` | the sign-off configurations (the whole IP and each drawn block), the locked limits and the pending list |
+| `crossings/` | the configuration of the runs outside CI |
+| `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design failures, the crossings and mismatch record, and the layout pictures |
