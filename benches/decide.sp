@@ -50,7 +50,7 @@ rin in_src inp 10k
 
 * FILTER AT THE PREAMP INPUT
 * INP is the filter's output with C2 and its switches, clocked at 1 MHz, as in the IP, so the
-* preamp gates see the same source in calibration and in use. The 10 kohm above sets the level
+* latch's kick meets the same input network here as in use. The 10 kohm above sets the level
 * within 50 ns, and the pin follows the same stimulus so that the filter moves no charge.
 vfclk fclk_src 0 pulse(0 {vdd} 20n 1n 1n 499n 1u)
 rfclk fclk_src fclk 100

@@ -33,7 +33,8 @@ The pictures are rendered from the built GDS by `layout/render.py` (`make layout
 
 The figures below were made by `.ci/run` on a clean clone of commit fa501de, with an empty
 HOME and the shared folder beside it, on 8 cores: 20.5 minutes of wall time and 148 minutes of
-CPU. Later commits change only this README and the wording of `signoff/pending`. `signoff run`
+CPU. Later commits change only this README, the wording of `signoff/pending` and a comment in
+the cal and decide benches. `signoff run`
 ran every row at tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V,
 105 C, passives low), with six fixed mismatch seeds where the row asks for them.
 
