@@ -1,0 +1,104 @@
+// Power-up test of the calibration logic: no output may be unknown once reset has been asserted.
+`timescale 1ns / 1ps
+
+module elmcal_cal_reset_tb;
+
+    localparam int LastDoneEdge = 63;
+    localparam int HoldEdges = 20;
+    localparam int MinResetNs = 230;
+    localparam int MessageLimit = 10;
+    localparam logic [15:0] Seed = 16'hace1;
+
+    // DEVICE
+    logic       clk = 1'b0;
+    logic       rst_n = 1'bx;
+    logic       dec = 1'bx;
+    logic [5:0] trim;
+    logic       cal;
+    logic       done;
+
+    elmcal_cal dut (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .dec  (dec),
+        .trim (trim),
+        .cal  (cal),
+        .done (done)
+    );
+
+    always #50 clk = ~clk;
+
+    // UNKNOWN OUTPUTS
+    // The reduction XOR stands in for $isunknown(), which Icarus 13 gets wrong on a concatenation.
+    bit armed = 1'b0;
+    int unknowns = 0;
+
+    task automatic sample(input string where);
+        if (armed && (^{trim, cal, done}) === 1'bx) begin
+            unknowns++;
+            if (unknowns <= MessageLimit)
+                $display("unknown output %s at %0t: trim %b cal %b done %b", where, $realtime, trim, cal, done);
+        end
+    endtask
+
+    always @(clk) begin
+        #1;
+        sample(clk ? "after the rising edge" : "after the falling edge");
+    end
+
+    always @(trim or cal or done) sample("on an output change");
+
+    // DECISIONS
+    // A 16-bit Fibonacci LFSR gives the pattern. One decision in eight is left unknown, as from a
+    // latch that has not resolved, and must stay out of the outputs.
+    logic [15:0] lfsr = Seed;
+    bit          deciding = 1'b0;
+
+    always @(negedge clk) begin
+        if (deciding) begin
+            lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+            dec <= (lfsr[2:0] == 3'b000) ? 1'bx : lfsr[15];
+        end
+    end
+
+    // SEQUENCE
+    int edge_index;
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+
+        // everything unknown for three periods with the clock running
+        repeat (3) @(posedge clk);
+        #75;
+        rst_n = 1'b0;
+        #1;
+        armed = 1'b1;
+        sample("1 ns after rst_n fell");
+
+        #(MinResetNs - 1);
+        @(posedge clk);
+        #30;
+        rst_n = 1'b1;
+        deciding = 1'b1;
+        sample("at the release");
+
+        edge_index = -1;
+        while (done !== 1'b1 && edge_index < LastDoneEdge) begin
+            @(posedge clk);
+            edge_index++;
+            #1;
+        end
+        if (done !== 1'b1) begin
+            $display("unknowns = %0d", unknowns);
+            $fatal(1, "done not high after edge %0d, so the run after done is not covered", LastDoneEdge);
+        end
+        $display("done high after edge %0d, trim %b", edge_index, trim);
+
+        repeat (HoldEdges) @(posedge clk);
+        #60;
+
+        $display("unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,349 @@
+// Self-checking testbench of the calibration logic against a file of decision cases.
+`timescale 1ns / 1ps
+
+module elmcal_cal_tb;
+
+    localparam int LastDoneEdge = 63;   // 64 strobes from the release at most
+    localparam int HoldEdges = 20;
+    localparam int MessagesPerCase = 10;
+    localparam int MinResetNs = 230;
+    localparam logic [7:0] ResetOutputs = {6'b100000, 1'b0, 1'b0};
+
+    // DEVICE
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       dec = 1'b0;
+    logic [5:0] trim;
+    logic       cal;
+    logic       done;
+
+    elmcal_cal dut (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .dec  (dec),
+        .trim (trim),
+        .cal  (cal),
+        .done (done)
+    );
+
+    always #50 clk = ~clk;
+
+    // CASES
+    string       case_names[$];
+    logic [63:0] case_decisions[$];
+    logic [63:0] case_flips[$];
+    int          case_unknown_edges[$];
+    int          case_reset_edges[$];
+    string       case_reset_phases[$];
+    int          case_codes[$];
+    int          case_done_edges[$];
+
+    string       fields[$];
+
+    // CURRENT CASE
+    string       name;
+    logic [63:0] decisions;
+    logic [63:0] flips;
+    int          unknown_edge;
+    int          reset_edge;
+    string       reset_phase;
+    int          expected_code;
+    int          expected_done_edge;
+
+    int          edge_index = -1;    // rising edges since the last release of rst_n
+    event        edge_seen;
+    bit          active = 1'b0;      // a case has applied its first reset
+    bit          final_run = 1'b0;   // after the last release of the case
+    bit          armed = 1'b0;       // rst_n has fallen once
+    bit          holding = 1'b0;     // rst_n low, outputs settled
+    bit          finished = 1'b0;
+    int          done_edge;
+    logic [7:0]  held_outputs;
+
+    int          failed_cases = 0;
+    bit          case_failed;
+    int          messages;
+
+    task automatic report_failure(input string text);
+        if (!case_failed) failed_cases++;
+        case_failed = 1'b1;
+        if (messages < MessagesPerCase && rst_n !== 1'b1)
+            $display("FAIL %s: %s (rst_n low, %0t)", name, text, $realtime);
+        else if (messages < MessagesPerCase)
+            $display("FAIL %s: %s (edge %0d, %0t)", name, text, edge_index, $realtime);
+        else if (messages == MessagesPerCase)
+            $display("FAIL %s: further failures of this case are not printed", name);
+        messages++;
+    endtask
+
+    // Icarus 13 gives $isunknown() of a concatenation as 1 even when every bit is known, so the
+    // reduction XOR is used instead.
+    function automatic bit unknown(input logic [7:0] outputs);
+        return (^outputs) === 1'bx;
+    endfunction
+
+    // FILE PARSING
+    // Blanks are given by their codes because Icarus reads "\r" in a literal as a plain r.
+    function automatic bit is_blank(input byte character);
+        return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
+    endfunction
+
+    function automatic void split(input string text);
+        int start;
+
+        fields.delete();
+        start = -1;
+        for (int i = 0; i <= text.len(); i++) begin
+            if (i == text.len() || is_blank(text[i])) begin
+                if (start >= 0) fields.push_back(text.substr(start, i - 1));
+                start = -1;
+            end else if (start < 0) begin
+                start = i;
+            end
+        end
+    endfunction
+
+    function automatic bit is_hex64(input string text);
+        if (text.len() != 16) return 1'b0;
+        for (int i = 0; i < text.len(); i++) begin
+            if (!((text[i] >= "0" && text[i] <= "9") || (text[i] >= "a" && text[i] <= "f")
+                  || (text[i] >= "A" && text[i] <= "F"))) return 1'b0;
+        end
+        return 1'b1;
+    endfunction
+
+    function automatic logic [63:0] hex64(input string text);
+        logic [63:0] value;
+        logic [7:0]  digit;
+
+        value = '0;
+        for (int i = 0; i < text.len(); i++) begin
+            digit = text[i];
+            if (digit >= "a") digit = digit - "a" + 10;
+            else if (digit >= "A") digit = digit - "A" + 10;
+            else digit = digit - "0";
+            value = {value[59:0], digit[3:0]};
+        end
+        return value;
+    endfunction
+
+    function automatic bit is_integer(input string text);
+        int first;
+
+        first = (text.len() > 0 && text[0] == "-") ? 1 : 0;
+        if (text.len() == first || text.len() - first > 9) return 1'b0;
+        for (int i = first; i < text.len(); i++) begin
+            if (text[i] < "0" || text[i] > "9") return 1'b0;
+        end
+        return 1'b1;
+    endfunction
+
+    // Icarus's atoi() drops the sign, so the digits are summed here.
+    function automatic int integer_value(input string text);
+        int value;
+        int first;
+
+        first = (text[0] == "-") ? 1 : 0;
+        value = 0;
+        for (int i = first; i < text.len(); i++) value = 10 * value + (text[i] - "0");
+        return first ? -value : value;
+    endfunction
+
+    task automatic read_cases(input string path);
+        int    file;
+        int    line_number;
+        string line;
+        string first;
+        string problem;
+        int    unknown_value;
+        int    reset_value;
+        int    code_value;
+        int    done_value;
+
+        file = $fopen(path, "r");
+        if (file == 0) $fatal(1, "cannot open the case file %s", path);
+
+        line_number = 0;
+        while ($fgets(line, file)) begin
+            line_number++;
+            split(line);
+            if (fields.size() == 0) continue;
+            first = fields[0];
+            if (first[0] == "#") continue;
+
+            problem = "";
+            if (fields.size() != 8) begin
+                problem = $sformatf("%0d fields instead of 8", fields.size());
+            end else if (!is_hex64(fields[1]) || !is_hex64(fields[2])) begin
+                problem = "decisions and flips must be 16 hex digits each";
+            end else if (!is_integer(fields[3]) || !is_integer(fields[4])
+                         || !is_integer(fields[6]) || !is_integer(fields[7])) begin
+                problem = "an edge or code field is not a decimal integer";
+            end else begin
+                unknown_value = integer_value(fields[3]);
+                reset_value = integer_value(fields[4]);
+                code_value = integer_value(fields[6]);
+                done_value = integer_value(fields[7]);
+                if (unknown_value < -1)
+                    problem = "unknown_edge below -1";
+                else if (fields[5] != "none" && fields[5] != "search" && fields[5] != "strobe")
+                    problem = $sformatf("reset_phase '%s' is not none, search or strobe", fields[5]);
+                else if ((fields[5] == "none") != (reset_value == -1) || reset_value < -1)
+                    problem = "reset_edge must be -1 exactly when reset_phase is none";
+                else if (code_value < 0 || code_value > 63)
+                    problem = "expected_code outside 0 to 63";
+                else if (done_value < 0)
+                    problem = "expected_done_edge is negative";
+            end
+            foreach (case_names[i]) begin
+                if (problem == "" && case_names[i] == fields[0])
+                    problem = $sformatf("case name %s used twice", fields[0]);
+            end
+            if (problem != "") $fatal(1, "%s line %0d: %s", path, line_number, problem);
+
+            case_names.push_back(fields[0]);
+            case_decisions.push_back(hex64(fields[1]));
+            case_flips.push_back(hex64(fields[2]));
+            case_unknown_edges.push_back(unknown_value);
+            case_reset_edges.push_back(reset_value);
+            case_reset_phases.push_back(fields[5]);
+            case_codes.push_back(code_value);
+            case_done_edges.push_back(done_value);
+        end
+        $fclose(file);
+
+        if (case_names.size() == 0) $fatal(1, "no cases in %s", path);
+    endtask
+
+    // EDGE COUNT
+    always @(posedge clk) begin
+        edge_index++;
+        -> edge_seen;
+    end
+
+    // RESET
+    // The release waits for the point 30 ns after the next rising edge, so the reset is held
+    // somewhat longer than MinResetNs.
+    task automatic pulse_reset(input int offset_ns);
+        #(offset_ns);
+        final_run = 1'b0;
+        rst_n = 1'b0;
+
+        #1;
+        if ({trim, cal, done} !== ResetOutputs)
+            report_failure($sformatf("1 ns after rst_n fell: trim %b cal %b done %b, expected 100000 0 0",
+                                     trim, cal, done));
+        armed = 1'b1;
+        holding = 1'b1;
+
+        #(MinResetNs - 1);
+        @(posedge clk);
+        #30;
+        holding = 1'b0;
+        rst_n = 1'b1;
+        edge_index = -1;
+    endtask
+
+    always @(trim or cal or done) begin
+        if (armed && unknown({trim, cal, done}))
+            report_failure($sformatf("output unknown: trim %b cal %b done %b", trim, cal, done));
+        if (holding && {trim, cal, done} !== ResetOutputs)
+            report_failure($sformatf("output moved while rst_n was low: trim %b cal %b done %b",
+                                     trim, cal, done));
+    end
+
+    // CHECKS AFTER EACH EDGE
+    task automatic check_edge(input int index);
+        if (done_edge < 0) begin
+            if (done === 1'b1) begin
+                done_edge = index;
+                held_outputs = {trim, cal, done};
+                if (index != expected_done_edge)
+                    report_failure($sformatf("done first high after edge %0d, expected %0d",
+                                             index, expected_done_edge));
+                if (trim !== expected_code[5:0])
+                    report_failure($sformatf("code %0d at done, expected %0d", trim, expected_code));
+                if (cal !== 1'b0) report_failure("cal still high when done rose");
+            end else begin
+                if (index >= 2 && cal !== 1'b1) report_failure("cal low before done");
+                if (index < 2 && cal !== 1'b0) report_failure("cal high before edge 2");
+                if (index >= LastDoneEdge) begin
+                    report_failure($sformatf("done not high after edge %0d", LastDoneEdge));
+                    finished = 1'b1;
+                end
+            end
+        end else begin
+            if ({trim, cal, done} !== held_outputs)
+                report_failure($sformatf("outputs moved after done: trim %b cal %b done %b",
+                                         trim, cal, done));
+            if (index >= done_edge + HoldEdges) finished = 1'b1;
+        end
+    endtask
+
+    // DECISIONS
+    // The latch decides while STROBE is high, so DEC follows the code present at the falling
+    // clock edge and is sampled on the next rising one.
+    always @(negedge clk) begin
+        int   next_edge;
+        logic level;
+
+        if (armed && unknown({trim, cal, done}))
+            report_failure($sformatf("output unknown: trim %b cal %b done %b", trim, cal, done));
+        if (final_run && rst_n === 1'b1 && edge_index >= 0 && !finished) check_edge(edge_index);
+
+        next_edge = edge_index + 1;
+        if (!active) begin
+            dec <= 1'b0;
+        end else if (final_run && next_edge == unknown_edge) begin
+            dec <= 1'bx;
+        end else begin
+            level = decisions[trim];
+            if (final_run && next_edge < 64 && flips[next_edge]) level = ~level;
+            dec <= level;
+        end
+    end
+
+    // CASE RUN
+    task automatic run_case(input int index);
+        name = case_names[index];
+        decisions = case_decisions[index];
+        flips = case_flips[index];
+        unknown_edge = case_unknown_edges[index];
+        reset_edge = case_reset_edges[index];
+        reset_phase = case_reset_phases[index];
+        expected_code = case_codes[index];
+        expected_done_edge = case_done_edges[index];
+        case_failed = 1'b0;
+        messages = 0;
+        done_edge = -1;
+        finished = 1'b0;
+
+        @(edge_seen);
+        active = 1'b1;
+        pulse_reset(25);
+
+        if (reset_phase != "none") begin
+            while (edge_index < reset_edge) @(edge_seen);
+            pulse_reset(reset_phase == "search" ? 25 : 75);
+        end
+
+        final_run = 1'b1;
+        wait (finished);
+        final_run = 1'b0;
+    endtask
+
+    initial begin
+        string path;
+
+        $timeformat(-9, 0, " ns", 0);
+        if (!$value$plusargs("cases=%s", path)) $fatal(1, "no +cases=FILE given");
+        read_cases(path);
+
+        foreach (case_names[i]) run_case(i);
+
+        $display("cases = %0d", case_names.size());
+        $display("failures = %0d", failed_cases);
+        $finish;
+    end
+
+endmodule
