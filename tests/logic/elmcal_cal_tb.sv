@@ -138,7 +138,7 @@ module elmcal_cal_tb;
         return 1'b1;
     endfunction
 
-    // Icarus's atoi() drops the sign, so the digits are summed here.
+    // Icarus's atoi() gives 0 for a negative number, so the digits are summed here.
     function automatic int integer_value(input string text);
         int value;
         int first;
