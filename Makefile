@@ -7,7 +7,7 @@ JOBS ?= 2
 LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sim test unit signoff pending mismatch crossings layout-pictures clean
+.PHONY: all netlists sim flow test unit signoff pending mismatch crossings layout-pictures clean
 
 all: build/elmcal_trimdac.spice $(COSIM) $(LAYOUTS)
 
@@ -35,6 +35,10 @@ $(COSIM): rtl/elmcal_cal_cosim.sv rtl/elmcal_cal.sv
 # calibration then the residual staircase, at tt
 sim: all
 	signoff sim $(CONFIG) cal --corner tt --samples 0
+
+# the calibration logic through the stock OpenROAD flow, then its slack at the slow and fast corners
+flow:
+	bash flow/run_flow.sh build/flow
 
 # committed pictures of the drawn blocks, rendered from the built GDS
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
