@@ -7,9 +7,9 @@ JOBS ?= 2
 LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists sim flow test unit signoff pending mismatch crossings layout-pictures clean
+.PHONY: all netlists cases blocks-tt sim flow test unit signoff pending mismatch crossings layout-pictures clean
 
-all: build/elmcal_trimdac.spice $(COSIM) $(LAYOUTS)
+all: build/elmcal_trimdac.spice build/logic_cases.txt $(COSIM) $(LAYOUTS)
 
 # signoff's rebuilt check holds the committed netlist equal to this one
 build/elmcal_trimdac.spice: cells/elmcal_trimdac.py
@@ -18,6 +18,20 @@ build/elmcal_trimdac.spice: cells/elmcal_trimdac.py
 
 netlists: build/elmcal_trimdac.spice
 	cp build/elmcal_trimdac.spice cells/elmcal_trimdac.spice
+
+# the logic bench's cases, from the model's typical block terms; rebuilt checks the committed copy
+build/logic_cases.txt: model/logic_cases.py model/elmcal_model.py tests/cases/model_blocks_tt.txt
+	@mkdir -p build
+	$(PYTHON) model/logic_cases.py tests/cases/model_blocks_tt.txt $@
+
+cases: build/logic_cases.txt
+	cp build/logic_cases.txt tests/cases/logic_cases.txt
+
+# the model's nominal block terms at tt, which the cases are made from
+blocks-tt:
+	signoff sim $(CONFIG) model_blocks --corner tt --samples 0 --out build/blocks-tt
+	{ echo "# Generated from signoff sim signoff/elmcal.toml model_blocks --corner tt --samples 0 (make blocks-tt): the model's block terms at the typical corner, nominal, SI units"; \
+	    grep -E '^[a-z_0-9]+ = ' build/blocks-tt/spec/model_blocks/tt/command.log; } > tests/cases/model_blocks_tt.txt
 
 # Magic exits cleanly after a script error, so the GDS is removed first and looked for after
 build/gds/%.gds: layout/%.tcl
