@@ -7,7 +7,7 @@ JOBS ?= 2
 LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cases blocks-tt sim flow test unit signoff pending mismatch crossings layout-pictures clean
+.PHONY: all netlists cases blocks-tt histogram datasheet robustness sim flow test unit signoff pending mismatch crossings layout-pictures clean
 
 all: build/elmcal_trimdac.spice build/logic_cases.txt $(COSIM) $(LAYOUTS)
 
@@ -101,6 +101,41 @@ crossings: all
 	$(call crossing,decide_seeds,decide --corner tt$(comma)ss_cold$(comma)ff_hot --samples 6 --at vcm=1.0$(comma)1.4 --at ripple=0.1)
 	$(call crossing,cal_ramp,cal --corner tt$(comma)ss_cold$(comma)ff_hot --samples 0 --at tramp=1e-6 --at start=5e-6)
 	$(call crossing,dac_seeds,dac --corner tt$(comma)ss_cold$(comma)ff_hot --samples 30)
+
+# the model's residual at each corner, 1000 draws from the block terms of 30 seeds, outside CI
+HISTOGRAM_SEEDS ?= 30
+histogram: all
+	@mkdir -p doc/figures
+	@for corner in tt ss_cold ff_hot; do \
+	    rm -rf build/histogram/$$corner; \
+	    signoff sim $(CONFIG) model_blocks --corner $$corner --samples $(HISTOGRAM_SEEDS) -j $(JOBS) \
+	        --out build/histogram/$$corner > build/histogram-$$corner.log 2>&1 || { cat build/histogram-$$corner.log; exit 1; }; \
+	    $(PYTHON) model/histogram.py build/histogram/$$corner/spec/model_blocks $$corner \
+	        doc/figures/residual_histogram_$$corner.png || exit 1; \
+	done
+
+# runs behind the datasheet's curves, outside CI, then the pictures
+DATASHEET := build/datasheet
+datasheet: all
+	@mkdir -p $(DATASHEET)
+	signoff sim $(CONFIG) filter --corner tt --at fclk=1e6,2.5e5 -j $(JOBS) --out $(DATASHEET)/filter > $(DATASHEET)/filter.log
+	signoff sim $(CONFIG) alias --corner tt --at fclk=1e6,2.5e5 \
+	    --at finterference=0.5e6,1.3e6,2e6,3.7e6,5e6,9e6,16e6,30e6 -j $(JOBS) --out $(DATASHEET)/alias > $(DATASHEET)/alias.log
+	signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(DATASHEET)/transfer > $(DATASHEET)/transfer.log
+	signoff sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at overdrive=2m,5m,10m,20m,50m -j $(JOBS) \
+	    --out $(DATASHEET)/delay > $(DATASHEET)/delay.log
+	$(PYTHON) doc/figures.py $(DATASHEET) doc/figures
+
+# short cases beyond the rows, at tt, outside CI; doc/datasheet.rst records what they printed
+robustness: all
+	@mkdir -p build/robustness
+	signoff sim $(CONFIG) robust_pin --corner tt --at pinlevel=0,0.3,0.7,1.0,1.17,1.23,1.4,1.7,1.8 -j $(JOBS) \
+	    --out build/robustness/pin > build/robustness/pin.log
+	signoff sim $(CONFIG) robust_fclk --corner tt --out build/robustness/fclk > build/robustness/fclk.log
+	signoff sim $(CONFIG) robust_strobe --corner tt --at pause=0,10e-6 -j $(JOBS) \
+	    --out build/robustness/strobe > build/robustness/strobe.log
+	signoff sim $(CONFIG) robust_reset --corner tt --out build/robustness/reset > build/robustness/reset.log
+	@grep -h -E '^robust_' build/robustness/*.log
 
 unit:
 	$(PYTHON) -m unittest discover -s tests

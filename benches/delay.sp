@@ -1,14 +1,16 @@
-elmcal strobe to output delay at 10 mV overdrive
-* A DC sweep finds the threshold at code 32, then the input alternates 10 mV either side of it
-* on each strobe. Strobe k rises at 50 ns + k x 100 ns, the input changes at the falling edges.
+elmcal strobe to output delay at an overdrive of 10 mV, or of {overdrive}
+* A DC sweep finds the preamp's threshold at code 32, then the input alternates by the overdrive
+* either side of it on each strobe. Strobe k rises at 50 ns + k x 100 ns, the input changes at
+* the falling edges.
 
 .param vcm=1.0
+.param overdrive=10m
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vcm}
 rref vref_src vref 1k
 vthreshold base vref_src dc 0
-vstimulus drive base dc 0 pulse(-10m 10m 0 1n 1n 99n 200n)
+vstimulus drive base dc 0 pulse({-overdrive} {overdrive} 0 1n 1n 99n 200n)
 rin drive inp 10k
 
 vstrobe strobe_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)

@@ -125,3 +125,21 @@ Layout
   segments are 14.77 um, which gives 100.01 um.
 * The block benches of the analog configurations failed with an unknown ``elmcal_bias``, because
   such a configuration supplies only its own cell. They include ``cells/elmcal_bias.spice``.
+
+Model
+-----
+
+* The first 1000-sample histogram at tt, drawn from six seeds' block terms, had a worst residual
+  of 4.7 mV and 12 draws beyond 2 mV. Each DAC weight was drawn on its own, but over the seeds the
+  weights move together with the bias current (and with the pair's Gm), so the independent draws
+  made a DNL at mid-scale of more than a step that no seed has. The draws are now of nearly
+  independent quantities (the mid-scale threshold, the step, each bit's share of the DAC, the
+  half unit in steps, the latch's and the kick's shares), which gave 0.84 mV worst on the same
+  six seeds and 0.65 mV on 30.
+* The latch's offset in the model's block run came out 7.15 mV at its inputs with a 0.5 ns
+  time step and 8.79 mV with 0.1 ns (tt, nominal), 0.2 mV at the preamp input. The bisection's
+  transients keep 0.1 ns. The kick, read from 1 us transients, did not move between 1 ns and
+  0.1 ns.
+* The block run's .noise analysis stopped with "Too many iterations without convergence" when
+  its input source had no AC value. The source now carries ``ac 1``, and the capacitance
+  measurement that follows sets it back to zero.

@@ -1,0 +1,58 @@
+elmcal_scfilt with FCLK switched between 1 MHz and 250 kHz while a step settles
+* The pin steps from 1.1 to 1.2 V at 10.37 us. FCLK changes to 250 kHz at 30.3 us and back to
+* 1 MHz at 80.3 us, each time at an arbitrary point of both clocks, so one phase is cut short or
+* stretched. OUT must keep rising toward the pin without a dip and end on it.
+
+.options reltol=1e-4 chgtol=1e-18 method=gear gmin=1e-15
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* CLOCK
+vfast fast 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
+vslow slow 0 pulse(0 {vdd} 1u 1n 1n 1999n 4u)
+bfclk fclk_source 0 v = (time < 30.3u || time > 80.3u) ? v(fast) : v(slow)
+rfclk fclk_source fclk 50
+
+* PIN
+vpin pin 0 pwl(0 1.1 10.37u 1.1 10.371u 1.2)
+rpin pin in 10k
+
+xdut vdd vss in out fclk elmcal_scfilt
+
+* PREAMP LOAD
+vref vref 0 1.2
+vcal cal 0 0
+vcalb calb 0 {vdd}
+xbias vdd vss ipre idac elmcal_bias
+xpreamp vdd vss out vref cal calb outp outn ipre elmcal_preamp
+cidac idac vss 5f
+
+.ic v(out)=1.1 v(xdut.sample)=1.1
+
+.control
+save out
+tran 100n 130u 0 20n
+meas tran final find v(out) at=129.9u
+let final_error_mv = (final - 1.2)*1000
+set final_error_mv = "$&final_error_mv"
+* the deepest fall of OUT below its running maximum, on a 100 ns grid
+linearize out
+let k = 1
+let length = length(out)
+let dip = 0
+let running = out[0]
+while k lt length
+  if out[k] gt running
+    let running = out[k]
+  end
+  if running - out[k] gt dip
+    let dip = running - out[k]
+  end
+  let k = k + 1
+end
+let dip_mv = dip*1000
+echo "dip_mv = $&dip_mv"
+echo "final_error_mv = $final_error_mv"
+.endc
+.end

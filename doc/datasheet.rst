@@ -1,0 +1,144 @@
+elmcal datasheet
+================
+
+elmcal is a clocked comparator for a microcontroller pin on the 1.8 V core rail of SKY130. It
+compares the pin, low-pass filtered by a switched-capacitor filter, with a reference VREF on
+every rising edge of STROBE, and gives the result on OUT. After reset release it trims its own
+input offset in 54 strobes, with no firmware, to within 2 mV.
+
+Block diagram
+-------------
+
+::
+
+              elmcal_scfilt                       elmcal_preamp                 elmcal_latch
+    PIN ─► RC ─ RC ─► S1 ─┬─ S2 ─┬─► CAL mux ─► NMOS pair, poly loads ─┬─► input stage ─► StrongARM ─► SR ─► OUT
+                         C1     C2      ▲ VREF         ▲ tail           │                    ▲ STROBE
+    FCLK ─► non-overlapping phases      │              │  elmcal_trimdac ┘ ◄─ TRIM[5:0], CAL │
+                                        │   elmcal_bias ─ IPRE, IDAC                        │
+    RST_N ─► elmcal_cal (clocked by the falling STROBE edge) ◄── OUT ───────────────────────┘
+             └─► TRIM[5:0], CAL, DONE
+
+* The filter is a 100 fF capacitor C1 clocked into 800 fF (C2), a sampled pole at z = 8/9. Two
+  RC sections ahead of the sampler keep interference at a harmonic of FCLK from landing at DC.
+* The preamp is an NMOS pair in moderate inversion with poly loads, gain 8. During calibration
+  its CAL mux puts VREF on both gates.
+* The trim DAC steers 63 unit currents and a half unit between the preamp outputs. One code
+  step is about 1 mV at the input.
+* The latch has an input stage that keeps the StrongARM's kick off the preamp outputs, an SR
+  latch that holds the decision for the whole strobe period, and the strobe buffer that clocks
+  the logic.
+* The calibration logic sets each trim bit from 5 down to 0 by a majority of seven decisions,
+  with CAL high, then raises DONE. The search ends on the last code judged high, and the half
+  unit moves the threshold half a step back when CAL falls, so the residual lies within half a
+  step of zero.
+
+Pins
+----
+
+============ ========= =============================================================
+Pin          Direction Function
+============ ========= =============================================================
+VDD          supply    1.8 V core rail
+VSS          supply    ground
+PIN          input     comparator input, through the on-chip filter
+VREF         input     reference, 1.0 to 1.4 V
+STROBE       input     decision clock, 10 MHz; OUT follows each rising edge
+FCLK         input     filter clock, 1 MHz or 250 kHz
+RST_N        input     active low; calibration starts when it is released
+OUT          output    high when the filtered pin is above VREF
+DONE         output    high once calibration has ended
+TRIM0..TRIM5 output    trim code found by calibration, for test and characterisation
+============ ========= =============================================================
+
+Operating conditions
+--------------------
+
+============================== ================ =====================================================
+Condition                      Range            Note
+============================== ================ =====================================================
+Supply VDD                     1.62 to 1.98 V   100 mVpp ripple at 3.3 MHz inside this range
+Input and reference (VREF)     1.0 to 1.4 V     common mode of PIN and VREF
+VREF source impedance          1 kohm or less   as simulated; VREF feeds the preamp's gate only
+PIN source impedance           10 kohm          as simulated
+Temperature                    -40 to 105 C
+STROBE                         10 MHz, 50%      1 ns edges; calibration and decisions use the rising edge
+FCLK                           1 MHz or 250 kHz may change while running (see Robustness)
+RST_N release                  10 us or more    after VDD is within range
+============================== ================ =====================================================
+
+The filter's corner follows FCLK: 18.75 kHz at 1 MHz and 4.69 kHz at 250 kHz. OUT is valid
+from 5 ns after a rising STROBE edge until the next one. DONE rises 54 strobes after RST_N is
+released, and OUT is meaningful from then on.
+
+Electrical characteristics
+--------------------------
+
+The limits are the specification's. Figures are the worst over the corners tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed
+mismatch seeds where the row asks for them. They come from the CI run (``signoff run``) named
+below the table. "Extracted" means the preamp, the trim DAC and the latch were simulated from
+their extracted layouts, the bias, the filter and the logic's cells from their schematics.
+
+.. include:: datasheet_table.rst
+
+Curves
+------
+
+Each curve is drawn by ``doc/figures.py`` or ``model/histogram.py`` from runs that
+``make datasheet`` and ``make histogram`` make outside CI, at the commit named in the table's
+note.
+
+.. figure:: figures/filter_step.png
+
+   Filter step response from 1.1 to 1.2 V at both clocks, schematic, tt
+   (``signoff sim signoff/elmcal.toml filter --corner tt --at fclk=1e6,2.5e5``).
+
+.. figure:: figures/interference.png
+
+   Shift of the mean filtered level under a 100 mVpp square on the pin, worst of four phases
+   against FCLK, schematic, tt (``signoff sim signoff/elmcal.toml alias --corner tt
+   --at fclk=1e6,2.5e5 --at finterference=0.5e6,...,30e6``).
+
+.. figure:: figures/trim_transfer.png
+
+   Threshold against trim code with CAL low, and the DNL, nominal devices, extracted
+   (``signoff sim signoff/elmcal.toml transfer --corner tt,ss_cold,ff_hot``).
+
+.. figure:: figures/residual_histogram_tt.png
+
+   Residual offset after calibration, model, tt. The model's terms are drawn from their spread
+   over the block runs of 30 seeds (``make histogram``).
+
+.. figure:: figures/residual_histogram_ss_cold.png
+
+   The same at ss_cold.
+
+.. figure:: figures/residual_histogram_ff_hot.png
+
+   The same at ff_hot.
+
+.. figure:: figures/delay_overdrive.png
+
+   STROBE to OUT delay against overdrive about the preamp's threshold at code 32, VREF 1.0 V,
+   extracted (``signoff sim signoff/elmcal.toml delay --corner tt,ss_cold,ff_hot
+   --at overdrive=2m,5m,10m,20m,50m``). The latch's own offset (about 1 mV at the input) is not
+   trimmed in this bench, so the smallest overdrive is unequal on the two edges.
+
+Layout
+------
+
+The preamp, the trim DAC and the latch are drawn by Magic scripts in ``layout/``. The bias and
+the filter are not drawn yet.
+
+.. figure:: figures/elmcal_preamp.png
+
+   Preamp: cross-coupled common-centroid input pair, interdigitated poly loads, tail units.
+
+.. figure:: figures/elmcal_trimdac.png
+
+   Trim DAC: common-centroid array of unit sources with a dummy ring.
+
+.. figure:: figures/elmcal_latch.png
+
+   Latch: mirrored StrongARM with its input stage, SR latch and buffers.

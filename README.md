@@ -75,20 +75,27 @@ list.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generated trim DAC netlist (into `build/`, where signoff compares it with the committed one), the Icarus model of the logic for `d_cosim`, and the GDS of each drawn block from its Magic script |
+| `make` | builds the generated trim DAC netlist and the logic bench's cases (into `build/`, where signoff compares them with the committed ones), the Icarus model of the logic for `d_cosim`, the logic as kit cells for the supply bench, and the GDS of each drawn block from its Magic script |
 | `make sim` | runs calibration and comparison at tt (`cal` bench), printing the pre-trim offset, the strobes to DONE, the code and the residual |
 | `make test` | the CI run: builds from source, runs the unit tests, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd into `build/flow`, with slack at the slow and fast corners |
+| `make histogram` | the model's residual at each corner, 1000 draws from the block terms of 30 seeds, into `doc/figures/` (outside CI) |
+| `make datasheet` | the runs behind the datasheet's curves and the curves themselves, into `doc/figures/` (outside CI) |
+| `make robustness` | the pin at levels from 0 V to VDD, FCLK switched while running, STROBE paused, RST_N pulsed during calibration, at tt (outside CI) |
 | `make mismatch` | calibration on 12 mismatch seeds other than CI's at each corner, printing each seed's code and residual (outside CI) |
 | `make crossings` | each block's bench at the corners beyond CI's, and the seed and supply-ramp runs of the design review, from `crossings/elmcal_crossings.toml` (outside CI) |
+| `make cases` | rewrites the logic bench's cases from the model (`make blocks-tt` first refreshes the model's typical block terms they come from) |
 | `make netlists` | refreshes the committed DAC netlist after its generator changes |
 | `make layout-pictures` | renders the committed layout pictures from the built GDS |
 
-`JOBS` sets the cores of `make mismatch` and `make crossings` (2 by default). Their results,
-with the commands, are in `doc/crossings.rst`.
+`JOBS` sets the cores of the targets outside CI (2 by default). The results of `make mismatch`
+and `make crossings`, with the commands, are in `doc/crossings.rst`, and those of `make
+robustness` in `doc/datasheet.rst`.
 
 The project needs these tools on PATH: `signoff`, ngspice 45 with `d_cosim` and Icarus Verilog,
-Magic with the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy
-(`requirements.txt`). The layout pictures need a Python with the `klayout` module
+Magic with the sky130A PDK under `$PDK_ROOT`, Yosys (with its built-in slang reader), OpenROAD
+and the OpenROAD flow scripts under `$FLOW_HOME`, GNU make and Python 3 with NumPy and
+Matplotlib (`requirements.txt`). The layout pictures need a Python with the `klayout` module
 (`$PYTHON_EXE`). `.ci/run` installs make and patch from Debian where they are missing and the
 Python packages from PyPI, and stops if a tool of the machine is missing.
 
