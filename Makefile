@@ -3,13 +3,15 @@ CONFIG := signoff/elmcal.toml
 CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM := build/elmcal_cal.vvp
+GATES := build/elmcal_cal.spice
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 JOBS ?= 2
 LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists cases blocks-tt histogram datasheet robustness sim flow test unit signoff pending mismatch crossings layout-pictures clean
 
-all: build/elmcal_trimdac.spice build/logic_cases.txt $(COSIM) $(LAYOUTS)
+all: build/elmcal_trimdac.spice build/logic_cases.txt $(COSIM) $(GATES) $(LAYOUTS)
 
 # signoff's rebuilt check holds the committed netlist equal to this one
 build/elmcal_trimdac.spice: cells/elmcal_trimdac.py
@@ -45,6 +47,14 @@ build/gds/elmcal_trimdac.gds: build/elmcal_trimdac.spice
 $(COSIM): rtl/elmcal_cal_cosim.sv rtl/elmcal_cal.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the logic in kit cells, for the transistor-level top in cells/elmcal_gates.spice
+build/elmcal_cal.json: synth/elmcal_cal.tcl rtl/elmcal_cal.sv
+	@mkdir -p build
+	yosys -q -l build/elmcal_cal.yosys.log -c $<
+
+$(GATES): synth/spice_netlist.py build/elmcal_cal.json
+	$(PYTHON) $< build/elmcal_cal.json $(KIT_SPICE) elmcal_cal $@
 
 # calibration then the residual staircase, at tt
 sim: all
@@ -119,8 +129,11 @@ DATASHEET := build/datasheet
 datasheet: all
 	@mkdir -p $(DATASHEET)
 	signoff sim $(CONFIG) filter --corner tt --at fclk=1e6,2.5e5 -j $(JOBS) --out $(DATASHEET)/filter > $(DATASHEET)/filter.log
+	# the sweep reaches below the project row's 2 MHz, where a low harmonic of 250 kHz misses the
+	# row's 5 mV; only that miss is let through, and doc/figures.py fails on any missing case
 	signoff sim $(CONFIG) alias --corner tt --at fclk=1e6,2.5e5 \
-	    --at finterference=0.5e6,1.3e6,2e6,3.7e6,5e6,9e6,16e6,30e6 -j $(JOBS) --out $(DATASHEET)/alias > $(DATASHEET)/alias.log
+	    --at finterference=0.25e6,0.5e6,1e6,1.3e6,2e6,3.7e6,5e6,9e6,16e6,30e6 -j $(JOBS) \
+	    --out $(DATASHEET)/alias > $(DATASHEET)/alias.log || grep -q '^row alias_shift, missed' $(DATASHEET)/alias.log
 	signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(DATASHEET)/transfer > $(DATASHEET)/transfer.log
 	signoff sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at overdrive=2m,5m,10m,20m,50m -j $(JOBS) \
 	    --out $(DATASHEET)/delay > $(DATASHEET)/delay.log

@@ -94,6 +94,7 @@ def main():
     print(f"step_mv = {elmcal_model.step(blocks) * 1e3:.4f}")
     print(f"noise_ktc_uv = {elmcal_model.noise_ktc(blocks) * 1e6:.1f}")
     print(f"vn_uv = {elmcal_model.input_noise(blocks) * 1e6:.1f}")
+    print(f"ripple_shift_uv = {elmcal_model.ripple_shift(blocks, 0.1) * 1e6:.2f}")
     if args.blocks:
         return 0
 

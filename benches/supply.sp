@@ -1,11 +1,17 @@
 elmcal supply current after calibration, 10 MHz strobe and 1 MHz filter clock
-* The pin sits at VREF + 10 mV. The average runs over 5 us after DONE (50 strobes and five
-* filter clocks).
+* The pin sits at VREF + 10 mV. The average runs over 2 us after DONE, two whole filter clocks
+* and 20 strobes, over which the current repeats. The logic is the synthesised netlist of kit
+* cells, so its own current is in the figure.
 
 .param vcm=1.2
 .param fclk=1e6
 
-.include cells/elmcal.spice
+.include cells/elmcal_gates.spice
+
+* The trapezoidal rule rings on the kit cells' internal nodes at a 1 ns step and flipped a
+* counter register in a run of the logic alone, so Gear integration is used. KLU solves the
+* larger matrix of the kit cells about a quarter faster than the default sparse solver.
+.option method=gear klu
 
 vdd vdd 0 {vdd}
 vref vref_src 0 {vcm}
@@ -21,17 +27,17 @@ rrst rst_src rst_n 1k
 vpin pin_src 0 {vcm + 10m}
 rpin pin_src pin 10k
 
-xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal
+xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal_gates
 cout out 0 20f
 .ic v(xdut.filtered)={vcm + 10m}
 
 .control
 save v(vdd) v(done) i(vdd)
-tran 1n 11.5u
+tran 1n 8.5u
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 meas tran tdone when v(done)=$&half rise=1
-meas tran current avg i(vdd) from=6.5u to=11.5u
+meas tran current avg i(vdd) from=6.5u to=8.5u
 let idd = -current*1e6
 if tdone lt 6.5u
   echo "idd_ua = $&idd"

@@ -86,8 +86,10 @@ Curves
 ------
 
 Each curve is drawn by ``doc/figures.py`` or ``model/histogram.py`` from runs that
-``make datasheet`` and ``make histogram`` make outside CI, at the commit named in the table's
-note.
+``make datasheet`` and ``make histogram`` make outside CI. The datasheet's runs were made on the
+sources of the commit named in the table's note, the histograms on commit 3521755, whose model
+and block benches give the same residuals (later commits add the ripple term, which the
+residual does not use).
 
 .. figure:: figures/filter_step.png
 
@@ -98,7 +100,10 @@ note.
 
    Shift of the mean filtered level under a 100 mVpp square on the pin, worst of four phases
    against FCLK, schematic, tt (``signoff sim signoff/elmcal.toml alias --corner tt
-   --at fclk=1e6,2.5e5 --at finterference=0.5e6,...,30e6``).
+   --at fclk=1e6,2.5e5 --at finterference=0.25e6,...,30e6``). With FCLK at 250 kHz,
+   interference at 250 kHz and 500 kHz is not rejected (28.2 mV and 12.2 mV): the anti-alias
+   sections are too slow for the first harmonics of the slow clock, and this stands open. From
+   1 MHz up the shift is 3.5 mV or less at both clocks.
 
 .. figure:: figures/trim_transfer.png
 
@@ -124,6 +129,30 @@ note.
    extracted (``signoff sim signoff/elmcal.toml delay --corner tt,ss_cold,ff_hot
    --at overdrive=2m,5m,10m,20m,50m``). The latch's own offset (about 1 mV at the input) is not
    trimmed in this bench, so the smallest overdrive is unequal on the two edges.
+
+Robustness
+----------
+
+These cases go beyond the specification's rows. Each is a bench in ``benches/`` run at tt with
+``make robustness`` outside CI, with the preamp, the DAC and the latch extracted.
+
+* Pin from rail to rail (``robust_pin``, VREF 1.2 V). The pin and the filter's capacitors start
+  at one level, calibration runs, and OUT is read on the 20 strobes after DONE. At 0, 0.3, 0.7,
+  1.0 and 1.17 V OUT was low on all 20, at 1.23, 1.4, 1.7 and 1.8 V high on all 20, so the
+  output does not reverse with the pin at either rail.
+* FCLK switched while running (``robust_fclk``, filter with the preamp as load). The pin steps
+  from 1.1 to 1.2 V, FCLK changes from 1 MHz to 250 kHz 20 us later and back 50 us after that,
+  each time in the middle of a clock phase. The filter output never fell more than 0.055 mV
+  below its highest value so far and ended 0.012 mV from the pin.
+* STROBE stopped for 10 us during calibration (``robust_strobe``, pin 30 mV above VREF). The
+  logic simply waits, because it is clocked by the strobe: the search went on where it stopped,
+  ended on the same code as without the pause (30), and OUT was high on the 20 strobes after
+  DONE.
+* RST_N pulsed during calibration (``robust_reset``, the logic as the kit's cells at transistor
+  level, pin at VREF). RST_N fell for 300 ns 2.4 us after its first release, in the trial of
+  bit 3. Through the pulse TRIM read 32 with CAL and DONE low; after the second release CAL
+  rose, DONE rose 54 strobes later and the search ended on code 30, the code that the STROBE
+  case found without a pause.
 
 Layout
 ------

@@ -24,8 +24,11 @@ that none does yet.
      - The trim DAC has a half unit that CAL steers to OUTN during the search and to OUTP
        afterwards, which moves the threshold up by half a step. The logic keeps a bit on a
        high majority, so the search ends below zero and the move centres the residual.
-     - cal bench (residual of the six seeds at every corner). The logic bench case and the
-       model case are not built yet.
+     - cal bench (residual of the six seeds at every corner). The logic bench's case
+       offset_0p9_step, written by the model from its typical block terms, puts the threshold
+       of code 36 0.9 step below zero and expects the search to end on 36 (logic_bench). The
+       model's own unit test works a search to code 28 by hand and checks the half step's
+       move in use.
    * - R2
      - A residual budget at 1 sigma of DNL. At 3 sigma with a 4% unit the residual reaches
        2.06 mV at ff_hot.
@@ -33,8 +36,9 @@ that none does yet.
      - DAC unit sigma 2% or less, residual budgeted at 3 sigma (1.6 mV at 105 C).
      - The DAC alone with 30 seeds at each corner, outside CI (``doc/crossings.rst``): unit
        sigma 1.92% at tt, 2.09% at ss_cold (on the pending list) and 1.75% at ff_hot. The
-       project's row dac_midscale_dnl holds the tt figure in CI. The model histogram is not
-       built yet.
+       project's row dac_midscale_dnl holds the tt figure in CI. The model's histogram
+       (``make histogram``, 1000 draws from the block terms of 30 seeds at each corner,
+       outside CI): worst residual 0.65 mV at tt, 0.57 mV at ss_cold, 0.88 mV at ff_hot.
    * - R3
      - A preamp gain of 15 drops 0.75 V in each load. At 105 C, 1.62 V and VREF 1.4 V the
        pair's drain falls below its source and the decisions go wrong.
@@ -78,8 +82,9 @@ that none does yet.
        the row.
      - low
      - The supply bench runs the synthesised logic as kit-cell transistors.
-     - Not yet. The supply bench still runs the logic as co-simulation with kit output
-       buffers, and says so on the pending list.
+     - supply_current in CI. The supply bench runs the logic as its Yosys netlist of kit
+       cells at transistor level (``cells/elmcal_gates.spice``): 25.1 uA at tt against 22.3
+       uA with the logic co-simulated, so the logic draws about 2.8 uA.
    * - R9
      - A 1 ms supply ramp feeds enough charge into the bias to start a beta multiplier whose
        start-up leg is missing, so that fault could pass.
@@ -87,7 +92,8 @@ that none does yet.
      - A third start-up case starts with VDD on and the bias held at zero current by
        initial conditions (tramp = 0).
      - bias_startup at tramp = 0. With the leg disconnected in a copy the bench reported
-       20 us and a current near zero; the planted fault entry is not built yet.
+       20 us and a current near zero. The planted fault startup_leg_open (a patch that opens
+       the leg) must fail bias_startup in CI.
    * - R10
      - A supply edge lifts the on-side DAC steering nodes and kicks the outputs in
        proportion to the code's distance from 32, 2 to 4 mV at the input for a 3 sigma

@@ -47,6 +47,12 @@ Filter
 * Behind the new capacitors the DC error at ff_hot rose to 0.62 mV with S1's NMOS 0.3 um long. The
   capacitive source takes a different share of S1's channel charge than the bench's 10 kohm did.
   At minimum length the error is 0.09 mV or less at every corner and clock.
+* The datasheet's interference sweep (tt, schematic, ``make datasheet``) went below the 2 MHz
+  of the alias row. With FCLK at 250 kHz a 100 mVpp square at 250 kHz moved the filtered level
+  by 28.2 mV and one at 500 kHz by 12.2 mV. The RC sections' slow mode (about 1.3 us, 120 kHz)
+  lies too close to FCLK's first harmonics at the slow clock to bring them under 5 mV. Not fixed: a lower corner of
+  the sections or a sampler that averages over the clock period is the way, and the figure
+  stands on the pending list. From 1 MHz up the shift is 3.5 mV or less at both clocks.
 
 * The DC error was 1.26 mV at ff_hot with half-size dummies on both sides of both switches.
   The two dummies on the C1 node cancel each other in steady state, so most of the injection
@@ -97,6 +103,14 @@ Benches
   for one case at 1 MHz and would have taken about 17 minutes at 250 kHz. The filtered level
   settles to the mean of what C1 carries, so the bench now takes C1 as S1 opens once the
   anti-alias sections have settled, 24 s for a case at 1 MHz.
+* In a run of the logic's kit cells alone at transistor level, the trapezoidal rule at a 1 ns
+  step rang on the cells' internal nodes and flipped a counter register. The benches that run
+  the logic as kit cells (supply, robust_reset) use Gear integration.
+* The supply bench with the logic as kit cells took 27 minutes of CPU at tt with seven other
+  runs on the machine, close to signoff's 30 minutes for a run. A reltol of 1e-3 in place of
+  1e-4 cut the run to 11 minutes, but DONE did not rise before the averaging window, so the
+  bench keeps 1e-4. It now uses KLU (about a quarter faster than the default solver on a
+  1.5 us trial) and averages over two filter clocks after DONE instead of five.
 
 Layout
 ------

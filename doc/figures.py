@@ -7,6 +7,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -15,9 +16,12 @@ DRAWN = "preamp, DAC and latch extracted, bias schematic"
 
 
 def figures(run):
-    """Every 'name = number' line of a run's log."""
+    """Every 'name = number' line of a run's log and of its post script's log, if it has one."""
     values = {}
-    for line in (run / "run.log").read_text().splitlines():
+    lines = (run / "run.log").read_text().splitlines()
+    if (run / "post.log").exists():
+        lines += (run / "post.log").read_text().splitlines()
+    for line in lines:
         match = re.match(r"^(\w+) = (\S+)$", line)
         if match:
             try:
@@ -25,6 +29,17 @@ def figures(run):
             except ValueError:
                 pass
     return values
+
+
+SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number as the run's folder name writes it, with a SPICE suffix or none."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|k|m|u|n|p|f)?", text, re.IGNORECASE)
+    if not match:
+        raise SystemExit(f"error: {text} is not a number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
 
 
 def runs(folder, bench):
@@ -38,7 +53,7 @@ def runs(folder, bench):
         parameters = {}
         index = 0
         while index + 1 < len(rest):
-            parameters[rest[index]] = float(rest[index + 1])
+            parameters[rest[index]] = spice_number(rest[index + 1])
             index += 2
         found.append((corner, parameters, run))
     if not found:
@@ -84,9 +99,13 @@ def interference(folder, out):
     for corner, parameters, run in runs(folder, "alias"):
         shift = need(figures(run), "shift_mv", run)
         curves.setdefault(parameters["fclk"], []).append((parameters["finterference"], shift))
+    frequencies = {p[0] for points in curves.values() for p in points}
+    for clock, points in curves.items():
+        if {p[0] for p in points} != frequencies or len(points) != len(frequencies):
+            raise SystemExit(f"error: the alias runs at FCLK {clock:g} do not cover the sweep")
     for clock, points in sorted(curves.items(), reverse=True):
         points.sort()
-        axes.semilogx([p[0] / 1e6 for p in points], [p[1] for p in points], "o-",
+        axes.loglog([p[0] / 1e6 for p in points], [p[1] for p in points], "o-",
                       label=f"FCLK {clock / 1e6:g} MHz")
     axes.axhline(5, color="#b03030", linestyle="--", linewidth=1, label="project limit 5 mV")
     axes.set_xlabel("interference frequency (MHz), 100 mVpp square")
@@ -108,7 +127,7 @@ def trim_transfer(folder, out):
         upper.plot(codes, threshold, color=COLOURS[corner], label=f"{corner}, step {step:.3f} mV")
         lower.plot(codes[1:], np.diff(threshold) / step - 1, ".-", color=COLOURS[corner])
     upper.set_ylabel("threshold (mV)")
-    upper.set_title(f"Trim transfer with CAL low, nominal devices ({DRAWN})", fontsize=9)
+    upper.set_title(f"Trim transfer with CAL low, nominal devices\n({DRAWN})", fontsize=9)
     upper.legend(fontsize=8)
     upper.grid(alpha=0.3)
     lower.set_xlabel("trim code")
@@ -130,7 +149,10 @@ def delay(folder, out):
                           color=COLOURS[corner], label=corner)
     axes.set_xlabel("overdrive about the preamp's threshold (mV)")
     axes.set_ylabel("STROBE to OUT, worst edge (ns)")
-    axes.set_title(f"Delay against overdrive ({DRAWN})", fontsize=9)
+    axes.set_title(f"Delay against overdrive\n({DRAWN})", fontsize=9)
+    ticks = sorted({p[0] * 1e3 for points in curves.values() for p in points})
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
     save(figure, out / "delay_overdrive.png")

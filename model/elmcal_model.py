@@ -15,6 +15,14 @@ own inputs and Vkick the level that the latch's kick leaves on the preamp gates 
 strobe. OUT is high when the input exceeds Vth. During calibration both gates sit on VREF, so
 a decision is high when Vth < 0, plus the amplifier's noise. In use the filter's kT/C adds to
 that noise.
+
+A supply that moves by dV moves the threshold by
+
+    dVth = S dV
+
+with S the static sensitivity of the mid-scale threshold, read as the shift for 100 mV. It
+leaves out the kick of a fast ripple edge on the DAC's steering nodes, which the decide bench
+covers with the ripple on.
 """
 
 import argparse
@@ -105,6 +113,11 @@ def threshold(blocks, code, calibrating):
     kick = blocks.kick_calibration if calibrating else blocks.kick_operation
     return (-output_current(blocks, code, calibrating) / blocks.transconductance
             + blocks.latch_offset / blocks.gain - kick)
+
+
+def ripple_shift(blocks, ripple):
+    """Peak-to-peak threshold movement under a supply ripple of that peak-to-peak size, V."""
+    return abs(blocks.supply_shift) / 0.1 * ripple
 
 
 def step(blocks):

@@ -75,6 +75,12 @@ class HandWorked(unittest.TestCase):
         self.assertAlmostEqual(self.model.noise_ktc(synthetic(self.model)) * 1e6, 64.36, places=1)
 
 
+    def test_ripple_shift(self):
+        # 2 uV for 100 mV of supply moves the threshold by 3 uV peak to peak under 150 mVpp
+        blocks = self.model.Blocks(**{**synthetic(self.model).__dict__, "supply_shift": -2e-6})
+        self.assertAlmostEqual(self.model.ripple_shift(blocks, 0.15) * 1e6, 3.0, places=9)
+
+
 class BlockResults(unittest.TestCase):
     def setUp(self):
         self.model = load(MODEL)

@@ -1,0 +1,146 @@
+"""Write the datasheet's electrical table from a signoff report of the whole IP.
+
+    python3 doc/datasheet_table.py build/signoff/elmcal/report.json COMMIT doc/datasheet_table.rst
+
+The limits come from the configuration and the file it includes, the worst figure and where it
+stands from the report's spec items. What each row's bench held (model, schematic or
+extracted) is written here, since the report names no source. A row that the report lacks, or
+an item text that does not read as expected, stops the script.
+"""
+
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "elmcal.toml"
+
+CAL = "preamp, DAC and latch extracted; bias, filter and logic schematic"
+GATES = "preamp, DAC and latch extracted; bias, filter and the logic's kit cells schematic"
+FILTER = "filter schematic, preamp extracted"
+DRAWN = "preamp, DAC and latch extracted, bias schematic"
+
+# row: parameter, conditions, source
+ROWS = {
+    "residual_offset": ("Residual offset after calibration", "6 seeds a corner", CAL),
+    "pretrim_offset": ("Offset before calibration", "6 seeds a corner, reported", CAL),
+    "cal_strobes": ("Strobes from reset release to DONE", "", CAL),
+    "decision_errors": ("Wrong decisions in 200 strobes at 5 mV", "VCM 1.0 and 1.4 V, with and "
+                        "without 100 mVpp 3.3 MHz ripple", CAL),
+    "strobe_delay": ("STROBE to OUT delay", "10 mV overdrive, VCM 1.0 V, ss_cold", DRAWN),
+    "filter_corner": ("Filter corner, error against design", "FCLK 1 MHz and 250 kHz", FILTER),
+    "filter_dc_error": ("Filter DC error", "1.2 V, both clocks", FILTER),
+    "alias_shift": ("Filtered level shift under interference", "100 mVpp square at 2, 5 and "
+                    "16 MHz, both clocks (project row)", FILTER),
+    "trim_span_typical": ("Trim half-range", "tt", DRAWN),
+    "trim_span_min": ("Trim reach, shorter side", "", DRAWN),
+    "trim_span_max": ("Trim reach, longer side", "", DRAWN),
+    "supply_current": ("Supply current", "10 MHz STROBE, 1 MHz FCLK, after calibration, tt",
+                       GATES),
+    "function_typical": ("Whole IP, wrong decisions", "tt", CAL),
+    "function_corners": ("Whole IP, wrong decisions", "every corner", CAL),
+    "bias_startup": ("Bias settling within 2%", "supply on, 1 us and 1 ms ramps", "schematic"),
+    "model_code": ("Model's trim code against the transistors'", "6 seeds a corner",
+                   "model from block runs; " + CAL),
+    "logic_bench": ("Logic bench failures", "the model's cases", "RTL"),
+    "logic_reset": ("Unknown outputs after reset", "", "RTL"),
+    "logic_route": ("Logic routing violations", "stock OpenROAD flow, sky130hd", "routed layout"),
+    "logic_setup_slack": ("Logic setup slack", "slow corner, 5% derate, 100 ns clock",
+                          "routed layout, nominal RC"),
+    "logic_hold_slack": ("Logic hold slack", "fast corner, 5% derate",
+                         "routed layout, nominal RC"),
+    "noise": ("Input-referred noise (estimate)", ".noise of preamp and latch stage plus kT/C",
+              "model from block runs; preamp and latch extracted"),
+    "drift": ("Offset drift, -40 to 105 C", "calibrated once at 27 C", DRAWN),
+}
+
+
+def specs():
+    """Spec rows of the configuration and of the files it includes, by name."""
+    config = tomllib.loads(CONFIG.read_text())
+    rows = {row["name"]: row for row in config.get("spec", [])}
+    included = config.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def limit(row):
+    unit = row.get("unit", "")
+    unit = f" {unit}" if unit else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"{row['max']:g}{unit} at most"
+    if "min" in row:
+        return f"{row['min']:g}{unit} at least"
+    return "none (reported)"
+
+
+def worst_and_where(item):
+    """The figure and the place in an item's text, e.g. 'met ...: 0.7 mV (at most 2) at ff_hot'."""
+    match = re.search(r":\s*(-?[0-9.eE+-]+)( [^\s(;]+)? (?:\([^)]*\) )?at ([^;]+)", item["text"])
+    if not match:
+        raise SystemExit(f"error: cannot read the item text of {item['name']}: {item['text']!r}")
+    figure = float(match.group(1))
+    unit = (match.group(2) or "").strip()
+    spread = re.search(r"(\d+) values from (\S+) to (\S+)", item["text"])
+    return figure, unit, match.group(3).strip(), spread
+
+
+def cell(text):
+    return text.replace("|", "/")
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: datasheet_table.py REPORT.json COMMIT OUT.rst")
+    report = json.loads(Path(sys.argv[1]).read_text())
+    commit = sys.argv[2]
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    rows = specs()
+
+    lines = [
+        f".. Generated by doc/datasheet_table.py from the signoff report of commit {commit}.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 22 22 12 14 12 18",
+        "",
+        "   * - Parameter",
+        "     - Conditions",
+        "     - Limit",
+        "     - Worst figure",
+        "     - Where",
+        "     - Source",
+    ]
+    for name, (parameter, conditions, source) in ROWS.items():
+        if name not in rows:
+            sys.exit(f"error: row {name} is not in the configuration")
+        if name not in items:
+            sys.exit(f"error: row {name} is not in the report")
+        figure, unit, where, spread = worst_and_where(items[name])
+        shown = f"{figure:.4g} {unit}".strip()
+        if spread and "max" not in rows[name] and "min" not in rows[name]:
+            shown = f"{float(spread.group(2)):.3g} to {float(spread.group(3)):.3g} {unit}".strip()
+            where = f"over {spread.group(1)} runs"
+        lines += [
+            f"   * - {cell(parameter)}",
+            f"     - {cell(conditions)}",
+            f"     - {limit(rows[name])}",
+            f"     - {shown}",
+            f"     - {cell(where)}",
+            f"     - {cell(source)}",
+        ]
+    missing = set(rows) - set(ROWS)
+    if missing:
+        sys.exit("error: rows without a datasheet line: " + " ".join(sorted(missing)))
+    lines += ["", f"Figures from the CI run (``signoff run signoff/elmcal.toml``) at commit {commit}.", ""]
+    Path(sys.argv[3]).write_text("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

@@ -67,9 +67,7 @@ less against 2.5 ns, and the DAC's mid-scale DNL within 0.48 step at 3 sigma on 
 tt. The planted faults were caught: the bias's open start-up leg (bias_startup), the DAC's MSB
 group at half its units (trim_span_typical) and the missing via on a preamp input gate (lvs).
 
-The rows of the model, the logic bench, the logic's reset test and its flow are not built yet.
-They stand in `signoff/pending` with every other part that is still open, and CI prints that
-list.
+What is still open stands in `signoff/pending`, and CI prints that list.
 
 ## Use
 
@@ -109,18 +107,23 @@ Whole-circuit runs are slower than the budget of 1 us of simulated time for ever
 (0.2 us per second) since the drawn blocks are extracted and the cal and decide benches carry
 the filter at the preamp input. At commit fa501de one cal run at tt (15.7 us) took 136 s of CPU
 (`signoff sim signoff/elmcal.toml cal --corner tt --samples 0`), 0.12 us per second, and one
-func run at tt (36 us) took 268 s, 0.13 us per second. CI still ends in about 20 minutes on 8
-cores. The shortfall stands on the pending list.
+func run at tt (36 us) took 268 s, 0.13 us per second. The supply bench, which runs the logic
+as the kit's cells at transistor level, took 739 s for 8.5 us at tt alone (0.012 us per second;
+`signoff sim signoff/elmcal.toml supply --corner tt --samples 0`), and it is the longest run of
+CI. The shortfall stands on the pending list.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, the core and top levels, and the DAC generator |
+| `cells/` | one SPICE subcircuit a block, the core and top levels (`elmcal_gates.spice` holds the top with the logic in kit cells), and the DAC generator |
 | `layout/` | one Magic script a drawn block, and the picture renderer |
 | `rtl/` | the calibration state machine and its co-simulation wrapper |
+| `synth/` | the Yosys script that maps the logic to kit cells, and the step that writes it as a SPICE subcircuit |
+| `flow/` | the logic's configuration and constraints for the stock OpenROAD flow, the script that runs it and the slack report |
+| `model/` | the model of the calibration, its residual histogram and the generator of the logic bench's cases |
 | `benches/` | ngspice testbenches, the filter's pole fit and the alias measurement |
 | `signoff/` | the sign-off configurations (the whole IP and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the runs outside CI |
-| `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures, the crossings and mismatch record, and the layout pictures |
+| `tests/` | unit tests of the measurements and of the netlist step, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet and the script of its curves, the design review table, the design failures, the crossings and mismatch record, and the figures |
