@@ -81,7 +81,7 @@ Block benches at the crossing corners
   (ss_cold_low) against 5 ns.
 
 Decisions and trim at 105 C, 1.62 V, VREF 1.4 V (R3)
----------------------------------------------------
+----------------------------------------------------
 
 * ``decide --corner ss_hot_1v62_high,tt_hot_1v62,ff_hot_1v62_low --at vcm=1.4 --at
   ripple=0,0.1``: no wrong decision in 200 strobes at any of the three corners, with and without
@@ -91,7 +91,7 @@ Decisions and trim at 105 C, 1.62 V, VREF 1.4 V (R3)
   preamp's load drop near 0.65 V (review finding W2).
 
 Decisions under ripple on seeds (R10)
-------------------------------------
+-------------------------------------
 
 * ``decide --corner tt,ss_cold,ff_hot --samples 6 --at vcm=1.0,1.4 --at ripple=0.1``: no wrong decision in 200 strobes on any of the 36
   seed runs or the six nominal runs. The decide bench carries the DAC's supply kick at the

@@ -76,9 +76,13 @@ Electrical characteristics
 
 The limits are the specification's. Figures are the worst over the corners tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed
-mismatch seeds where the row asks for them. They come from the CI run (``signoff run``) named
-below the table. "Extracted" means the preamp, the trim DAC and the latch were simulated from
-their extracted layouts, the bias, the filter and the logic's cells from their schematics.
+mismatch seeds where the row asks for them, except where a row names its corner. They come
+from the CI run (``signoff run``) named below the table, and the table is written from that
+run by ``doc/datasheet_table.py``. The Source column says what each row's bench held: the
+preamp, the trim DAC and the latch extracted from their layouts, the bias and the filter from
+their schematics (they are not drawn yet), and the logic co-simulated in Icarus or, in the
+supply bench, as the kit's cells at transistor level. The model's row compares the model,
+built on block runs, with the transistors' calibration.
 
 .. include:: datasheet_table.rst
 

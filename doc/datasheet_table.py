@@ -1,15 +1,16 @@
 """Write the datasheet's electrical table from a signoff report of the whole IP.
 
-    python3 doc/datasheet_table.py build/signoff/elmcal/report.json COMMIT doc/datasheet_table.rst
+    python3 doc/datasheet_table.py build/signoff/elmcal COMMIT doc/datasheet_table.rst
 
-The limits come from the configuration and the file it includes, the worst figure and where it
-stands from the report's spec items. What each row's bench held (model, schematic or
-extracted) is written here, since the report names no source. A row that the report lacks, or
-an item text that does not read as expected, stops the script.
+The rows are those of the configuration and the file it includes; the limit, the worst figure,
+where it stands and the range over the runs come from signoff's table of the run
+(spec/table.md) and its verdict from report.json. What each row's bench held (model,
+schematic or extracted) is written here, since signoff calls every row with an undrawn block
+"on the schematic". A row missing from the table, or a line that does not read, stops the
+script.
 """
 
 import json
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -17,16 +18,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "elmcal.toml"
 
-CAL = "preamp, DAC and latch extracted; bias, filter and logic schematic"
+CAL = ("preamp, DAC and latch extracted; bias and filter schematic; logic co-simulated in "
+       "Icarus")
+NOISE = "preamp, DAC and latch extracted; bias and filter schematic"
 GATES = "preamp, DAC and latch extracted; bias, filter and the logic's kit cells schematic"
 FILTER = "filter schematic, preamp extracted"
 DRAWN = "preamp, DAC and latch extracted, bias schematic"
+
+# Where for the rows whose runs simulate no corner, in place of signoff's nominal tt
+NO_CORNER = {
+    "logic_bench": "no corner",
+    "logic_reset": "no corner",
+    "logic_route": "no corner",
+    "logic_setup_slack": "flow's slow corner",
+    "logic_hold_slack": "flow's fast corner",
+}
 
 # row: parameter, conditions, source
 ROWS = {
     "residual_offset": ("Residual offset after calibration", "6 seeds a corner", CAL),
     "pretrim_offset": ("Offset before calibration", "6 seeds a corner, reported", CAL),
-    "cal_strobes": ("Strobes from reset release to DONE", "", CAL),
+    "cal_strobes": ("Strobes from reset release to DONE", "every corner", CAL),
     "decision_errors": ("Wrong decisions in 200 strobes at 5 mV", "VCM 1.0 and 1.4 V, with and "
                         "without 100 mVpp 3.3 MHz ripple", CAL),
     "strobe_delay": ("STROBE to OUT delay", "10 mV overdrive, VCM 1.0 V, ss_cold", DRAWN),
@@ -35,25 +47,26 @@ ROWS = {
     "alias_shift": ("Filtered level shift under interference", "100 mVpp square at 2, 5 and "
                     "16 MHz, both clocks (project row)", FILTER),
     "trim_span_typical": ("Trim half-range", "tt", DRAWN),
-    "trim_span_min": ("Trim reach, shorter side", "", DRAWN),
-    "trim_span_max": ("Trim reach, longer side", "", DRAWN),
+    "trim_span_min": ("Trim reach, shorter side", "every corner", DRAWN),
+    "trim_span_max": ("Trim reach, longer side", "every corner", DRAWN),
     "supply_current": ("Supply current", "10 MHz STROBE, 1 MHz FCLK, after calibration, tt",
                        GATES),
-    "function_typical": ("Whole IP, wrong decisions", "tt", CAL),
-    "function_corners": ("Whole IP, wrong decisions", "every corner", CAL),
+    "function_typical": ("Whole IP, wrong decisions (typical row)", "tt", CAL),
+    "function_corners": ("Whole IP, wrong decisions (corners row)", "every corner", CAL),
     "bias_startup": ("Bias settling within 2%", "supply on, 1 us and 1 ms ramps", "schematic"),
     "model_code": ("Model's trim code against the transistors'", "6 seeds a corner",
                    "model from block runs; " + CAL),
     "logic_bench": ("Logic bench failures", "the model's cases", "RTL"),
-    "logic_reset": ("Unknown outputs after reset", "", "RTL"),
+    "logic_reset": ("Unknown outputs after reset", "Icarus", "RTL"),
     "logic_route": ("Logic routing violations", "stock OpenROAD flow, sky130hd", "routed layout"),
-    "logic_setup_slack": ("Logic setup slack", "slow corner, 5% derate, 100 ns clock",
+    "logic_setup_slack": ("Logic setup slack", "slow and fast corners, 5% derate, 100 ns clock",
                           "routed layout, nominal RC"),
-    "logic_hold_slack": ("Logic hold slack", "fast corner, 5% derate",
+    "logic_hold_slack": ("Logic hold slack", "slow and fast corners, 5% derate",
                          "routed layout, nominal RC"),
-    "noise": ("Input-referred noise (estimate)", ".noise of preamp and latch stage plus kT/C",
-              "model from block runs; preamp and latch extracted"),
-    "drift": ("Offset drift, -40 to 105 C", "calibrated once at 27 C", DRAWN),
+    "noise": ("Input-referred noise (estimate)", ".noise of the preamp and the latch's input "
+              "stage plus the filter's kT/C; the StrongARM's regeneration left out", NOISE),
+    "drift": ("Offset drift, -40 to 105 C", "calibrated once at 27 C; the latch's offset left "
+              "out", DRAWN),
 }
 
 
@@ -68,78 +81,79 @@ def specs():
     return rows
 
 
-def limit(row):
-    unit = row.get("unit", "")
-    unit = f" {unit}" if unit else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "max" in row:
-        return f"{row['max']:g}{unit} at most"
-    if "min" in row:
-        return f"{row['min']:g}{unit} at least"
-    return "none (reported)"
+def table(path):
+    """signoff's table of spec rows (spec/table.md beside the report), by the row's about text."""
+    lines = path.read_text().splitlines()
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    wanted = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+    if header != wanted:
+        sys.exit(f"error: {path} has the columns {header}, not {wanted}")
+    rows = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(wanted):
+            sys.exit(f"error: cannot read the line {line!r} of {path}")
+        rows[cells[0]] = dict(zip(wanted, cells))
+    return rows
 
 
-def worst_and_where(item):
-    """The figure and the place in an item's text, e.g. 'met ...: 0.7 mV (at most 2) at ff_hot'."""
-    match = re.search(r":\s*(-?[0-9.eE+-]+)( [^\s(;]+)? (?:\([^)]*\) )?at ([^;]+)", item["text"])
-    if not match:
-        raise SystemExit(f"error: cannot read the item text of {item['name']}: {item['text']!r}")
-    figure = float(match.group(1))
-    unit = (match.group(2) or "").strip()
-    spread = re.search(r"(\d+) values from (\S+) to (\S+)", item["text"])
-    return figure, unit, match.group(3).strip(), spread
-
-
-def cell(text):
-    return text.replace("|", "/")
+def number(text):
+    try:
+        return f"{float(text):.3g}"
+    except ValueError:
+        sys.exit(f"error: {text!r} is not a number")
 
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit("usage: datasheet_table.py REPORT.json COMMIT OUT.rst")
-    report = json.loads(Path(sys.argv[1]).read_text())
-    commit = sys.argv[2]
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        sys.exit("usage: datasheet_table.py build/signoff/elmcal COMMIT OUT.rst")
+    folder, commit, out = Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3])
+    verdict = json.loads((folder / "report.json").read_text())["verdict"]
+    found = table(folder / "spec" / "table.md")
     rows = specs()
+    missing = set(rows) - set(ROWS)
+    if missing:
+        sys.exit("error: rows without a datasheet line: " + " ".join(sorted(missing)))
 
     lines = [
-        f".. Generated by doc/datasheet_table.py from the signoff report of commit {commit}.",
+        f".. Generated by doc/datasheet_table.py from signoff's run of commit {commit}; not edited.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 22 22 12 14 12 18",
+        "   :widths: 20 22 12 10 16 20",
         "",
         "   * - Parameter",
         "     - Conditions",
         "     - Limit",
-        "     - Worst figure",
-        "     - Where",
+        "     - Worst",
+        "     - Where (range)",
         "     - Source",
     ]
     for name, (parameter, conditions, source) in ROWS.items():
         if name not in rows:
             sys.exit(f"error: row {name} is not in the configuration")
-        if name not in items:
-            sys.exit(f"error: row {name} is not in the report")
-        figure, unit, where, spread = worst_and_where(items[name])
-        shown = f"{figure:.4g} {unit}".strip()
-        if spread and "max" not in rows[name] and "min" not in rows[name]:
-            shown = f"{float(spread.group(2)):.3g} to {float(spread.group(3)):.3g} {unit}".strip()
-            where = f"over {spread.group(1)} runs"
+        about = rows[name]["about"]
+        if about not in found:
+            sys.exit(f"error: row {name} is not in signoff's table")
+        row = found[about]
+        unit = f" {row['Unit']}" if row["Unit"] else ""
+        limit = row["Limit"] + unit if row["Limit"] != "no limit" else "none (reported)"
+        if rows[name].get("stretch") and row["Limit"] != "no limit":
+            limit += ", stretch"
+        where = NO_CORNER.get(name, row["Where"])
+        if row["Least"] != row["Greatest"]:
+            where += f" ({number(row['Least'])} to {number(row['Greatest'])})"
         lines += [
-            f"   * - {cell(parameter)}",
-            f"     - {cell(conditions)}",
-            f"     - {limit(rows[name])}",
-            f"     - {shown}",
-            f"     - {cell(where)}",
-            f"     - {cell(source)}",
+            f"   * - {parameter}",
+            f"     - {conditions}",
+            f"     - {limit}",
+            f"     - {number(row['Worst'])}{unit}",
+            f"     - {where}",
+            f"     - {source}",
         ]
-    missing = set(rows) - set(ROWS)
-    if missing:
-        sys.exit("error: rows without a datasheet line: " + " ".join(sorted(missing)))
-    lines += ["", f"Figures from the CI run (``signoff run signoff/elmcal.toml``) at commit {commit}.", ""]
-    Path(sys.argv[3]).write_text("\n".join(lines))
+    lines += ["", f"From ``signoff run signoff/elmcal.toml`` in the CI run of commit {commit};",
+              f"signoff's verdict on it: SIGNOFF {verdict}.", ""]
+    out.write_text("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -31,18 +31,20 @@ The pictures are rendered from the built GDS by `layout/render.py` (`make layout
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit fa501de, with an empty
-HOME and the shared folder beside it, on 8 cores: 20.5 minutes of wall time and 148 minutes of
-CPU. Later commits change only this README, the wording of `signoff/pending` and a comment in
-the cal and decide benches. `signoff run`
-ran every row at tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V,
-105 C, passives low), with six fixed mismatch seeds where the row asks for them.
+The figures below were made by `.ci/run` on a clean clone of commit 5bb0bfc, with an empty
+HOME and the shared folder beside it, on 8 cores: 70.4 minutes of wall time, 68.9 of them in
+the whole IP's spec check. Every configuration ended `SIGNOFF PASS`: the whole IP and the
+preamp, latch and trim DAC on their own. `signoff run` ran every row at tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed
+mismatch seeds where the row asks for them. The datasheet (`doc/datasheet.rst`) holds the same
+run as its electrical table, written by `doc/datasheet_table.py`.
 
 The preamp, the trim DAC and the latch were simulated from their extracted layouts, and the
-bias, the filter and the logic's kit cells from their schematics, with junction areas and
-estimated wire loads. signoff's own table calls a row "met on the schematic" as long as any block
-in its bench is a schematic, so it gives that status to every row. The Source column says what
-the row's bench held.
+bias and the filter from their schematics. The logic ran as Icarus co-simulation in the cal,
+decide, func and model benches, and as its Yosys netlist of the kit's cells at transistor level
+in the supply bench. signoff's own table calls a row "met on the schematic" as long as any
+block in its bench is a schematic, so it gives that status to every analog row. The Source
+column says what the row's bench held.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -56,16 +58,24 @@ the row's bench held.
 | Trim half-range at tt | 28.8 to 35.2 mV | 31.3 mV | tt | preamp, DAC and latch extracted, bias schematic |
 | Trim reach, shorter side | 20 mV at least | 26.4 mV | ss_cold | as above |
 | Trim reach, longer side | 45 mV at most | 38.1 mV | ff_hot | as above |
-| Supply current, logic co-simulated | 60 uA at most | 22.3 uA | tt | preamp, DAC and latch extracted |
+| Supply current, logic as kit cells | 60 uA at most | 25.1 uA | tt | preamp, DAC and latch extracted, logic's kit cells at transistor level |
 | Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner | preamp, DAC and latch extracted |
 | Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.99 us | ss_cold, tramp 0 | schematic |
+| Model's trim code against the transistors' (6 seeds a corner) | 1 at most | 1 | tt, seed 6 | model from block runs; preamp, DAC and latch extracted |
+| Logic bench failures, on the model's 28 cases | 0 | 0 | RTL | Icarus |
+| Logic outputs unknown after reset | 0 | 0 | RTL | Icarus |
+| Logic routing violations, stock OpenROAD flow | 0 | 0 | sky130hd | routed layout |
+| Logic setup slack, 5% derate, 100 ns clock | 0 ns at least | 42.8 ns | slow corner | routed layout, nominal RC |
+| Logic hold slack, 5% derate | 0 ns at least | 0.215 ns | fast corner | routed layout, nominal RC |
+| Input-referred noise, estimate (stretch) | 300 uV at most | 201 uV | ff_hot | preamp, DAC and latch extracted |
+| Offset drift, -40 to 105 C after calibration at 27 C (stretch) | 1 mV at most | 0.052 mV | ff_hot | preamp, DAC and latch extracted |
 | Filtered level shift under pin interference (project row) | 5 mV at most | 1.72 mV | ff_hot, 250 kHz, 2 MHz | filter schematic, preamp extracted |
 
-The drawn blocks' own configurations passed with zero DRC errors, an LVS match and their rows:
-preamp gain 7.31 to 8.18 V/V against 7 to 9, latch delay with 80 mV at its input 1.59 ns or
-less against 2.5 ns, and the DAC's mid-scale DNL within 0.48 step at 3 sigma on 30 seeds at
-tt. The planted faults were caught: the bias's open start-up leg (bias_startup), the DAC's MSB
-group at half its units (trim_span_typical) and the missing via on a preamp input gate (lvs).
+The drawn blocks' own configurations passed with zero DRC errors, an LVS match and their rows.
+The planted faults were caught: the bias's open start-up leg (bias_startup), the DAC's MSB
+group at half its units (trim_span_typical), the logic's majority sense inverted (logic_bench,
+28 failures of 28) and the missing via on a preamp input gate (lvs). The model's unit tests
+catch its own planted faults, a swapped latch sign and a doubled DAC weight.
 
 What is still open stands in `signoff/pending`, and CI prints that list.
 
@@ -109,8 +119,10 @@ the filter at the preamp input. At commit fa501de one cal run at tt (15.7 us) to
 (`signoff sim signoff/elmcal.toml cal --corner tt --samples 0`), 0.12 us per second, and one
 func run at tt (36 us) took 268 s, 0.13 us per second. The supply bench, which runs the logic
 as the kit's cells at transistor level, took 739 s for 8.5 us at tt alone (0.012 us per second;
-`signoff sim signoff/elmcal.toml supply --corner tt --samples 0`), and it is the longest run of
-CI. The shortfall stands on the pending list.
+`signoff sim signoff/elmcal.toml supply --corner tt --samples 0`) and 14 minutes of wall time
+in CI beside the other runs, as long as the slowest decide and func runs. With the model's 18 runs and the supply bench added, CI took 70.4 minutes on a clean
+clone of 5bb0bfc, against the 30 minutes it aims at. The shortfall stands on the pending
+list.
 
 ## Layout of the project
 
