@@ -90,10 +90,10 @@ Curves
 ------
 
 Each curve is drawn by ``doc/figures.py`` or ``model/histogram.py`` from runs that
-``make datasheet`` and ``make histogram`` make outside CI. The datasheet's runs were made on the
-sources of the commit named in the table's note, the histograms on commit 3521755, whose model
-and block benches give the same residuals (later commits add the ripple term, which the
-residual does not use).
+``make datasheet`` and ``make histogram`` make outside CI. The datasheet's runs were made on
+the sources of the commit named in the table's note, the histograms on the sources of commit
+3521755, whose model, histogram script and block bench differ from that commit's only by the
+ripple term, which the residual does not use.
 
 .. figure:: figures/filter_step.png
 
