@@ -41,7 +41,7 @@ rpin in_src pin 10k
 xfilter vdd 0 pin inp fclk elmcal_scfilt
 
 xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xlogic vdd 0 strobeb rst_n out t0 t1 t2 t3 t4 t5 cal calb done elmcal_logic
+xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_logic
 cout out 0 20f
 
 .control

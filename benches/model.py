@@ -9,6 +9,7 @@ import argparse
 import os
 import random
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import elmcal_model  # noqa: E402
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1")
+IMAGE = re.compile(r'"\$ROOT/([^"]+\.vvp)"')
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -26,14 +28,27 @@ set ngbehavior=hsa
 """
 
 
-def flatten(path, out):
+def local_images(line, root, folder):
+    """The line with each Icarus image under $ROOT copied into folder and named relative to it.
+
+    ngspice lowers the case of a model card's strings, so an absolute path with a capital letter
+    would not be found. The copy takes a lower-case name.
+    """
+    def copy(match):
+        name = Path(match.group(1)).name.lower()
+        shutil.copyfile(root / match.group(1), folder / name)
+        return f'"./{name}"'
+    return IMAGE.sub(copy, line)
+
+
+def flatten(path, out, folder):
     """Copy a deck with the project's includes written inline and $ROOT filled in."""
     for line in path.read_text().splitlines():
         match = re.match(r"\s*\.include\s+(cells/\S+)", line, re.IGNORECASE)
         if match:
-            flatten(ROOT / match.group(1), out)
+            flatten(ROOT / match.group(1), out, folder)
         else:
-            out.append(line.replace("$ROOT", str(ROOT)))
+            out.append(local_images(line, ROOT, folder).replace("$ROOT", str(ROOT)))
 
 
 def kit_cells():
@@ -52,7 +67,7 @@ def kit_cells():
 def run(deck, folder, name, extra=""):
     """One ngspice run of a bench deck behind the corner's header and netlist."""
     lines = []
-    flatten(deck, lines)
+    flatten(deck, lines, folder)
     title, body = lines[0], lines[1:]
     text = "\n".join([title,
                       f".include {os.environ['SIGNOFF_HEADER']}",

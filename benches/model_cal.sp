@@ -31,7 +31,7 @@ cout out 0 20f
 * LOGIC
 vrst rst_src 0 pwl(0 0 1.02u 0 1.021u {vdd})
 rrst rst_src rst_n 1k
-xlogic vdd 0 strobeb rst_n out t0 t1 t2 t3 t4 t5 cal calb done elmcal_logic
+xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_logic
 
 .control
 save v(vdd) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)

@@ -40,6 +40,9 @@ RESET_CODE = 0b100000
 FIRST_VOTE = 6
 STROBES_PER_BIT = 8
 DONE_EDGE = FIRST_VOTE + STROBES_PER_BIT * (BITS - 1) + VOTES
+# FCLK periods of this many strobes or more put the filter in its slow range (10 at 1 MHz, 40 at
+# 250 kHz)
+SLOW_PERIOD = 20
 
 
 @dataclass
@@ -149,6 +152,11 @@ def search(decide):
         if 2 * ones < VOTES:
             code &= ~(1 << bit)
     return code
+
+
+def filter_slow(strobes):
+    """The filter range that the logic picks for an FCLK period of that many strobes."""
+    return strobes >= SLOW_PERIOD
 
 
 def calibrate(blocks, rng):

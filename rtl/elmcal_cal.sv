@@ -3,13 +3,16 @@ module elmcal_cal (
     input  logic       clk,      // falling strobe edge (STROBEB)
     input  logic       rst_n,    // asynchronous, active low
     input  logic       dec,      // latch decision, held by the SR latch
+    input  logic       fclk,     // filter clock, asynchronous to the strobe
     output logic [5:0] trim,
     output logic       cal,
-    output logic       done
+    output logic       done,
+    output logic       slow      // filter range for a slow FCLK
 );
 
     localparam int unsigned SettleStrobes = 2;
     localparam int unsigned Votes = 7;
+    localparam int unsigned SlowPeriod = 20;   // strobes in an FCLK period from which the range is slow
 
     typedef enum logic [1:0] {
         Idle,
@@ -28,6 +31,28 @@ module elmcal_cal (
     end
 
     assign rst_sync_n = rst_pipe[1];
+
+    // FILTER RANGE
+    // The strobes between two rising edges of the synchronised FCLK pick the filter's range: 10 at
+    // 1 MHz, 40 at 250 kHz. The count runs on after DONE, so the range follows a change of FCLK.
+    logic [2:0] fclk_pipe;   // two synchroniser flops, then the level one strobe earlier
+    logic [5:0] period;      // strobes since the last rising edge, less one, saturating
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            fclk_pipe <= '0;
+            period    <= '0;
+            slow      <= 1'b0;
+        end else begin
+            fclk_pipe <= {fclk_pipe[1:0], fclk};
+            if (fclk_pipe[1] && !fclk_pipe[2]) begin
+                slow   <= period >= SlowPeriod - 1;
+                period <= '0;
+            end else if (period != '1) begin
+                period <= period + 1'b1;
+            end
+        end
+    end
 
     // DECISION AS A VOTE
     // An unknown decision counts as a low vote, so the counter never goes unknown. In silicon

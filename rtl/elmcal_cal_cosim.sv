@@ -2,23 +2,26 @@
 `timescale 1ns / 1ps
 
 module elmcal_cal_cosim (
-    input  logic [2:0] in,    // clk rst_n dec
-    output logic [7:0] out    // trim[5:0] cal done
+    input  logic [3:0] in,    // clk rst_n dec fclk
+    output logic [8:0] out    // trim[5:0] cal done slow
 );
 
     logic [5:0] trim;
     logic       cal;
     logic       done;
+    logic       slow;
 
     elmcal_cal calibration (
-        .clk  (in[2]),
-        .rst_n(in[1]),
-        .dec  (in[0]),
+        .clk  (in[3]),
+        .rst_n(in[2]),
+        .dec  (in[1]),
+        .fclk (in[0]),
         .trim (trim),
         .cal  (cal),
-        .done (done)
+        .done (done),
+        .slow (slow)
     );
 
-    assign out = {trim, cal, done};
+    assign out = {trim, cal, done, slow};
 
 endmodule

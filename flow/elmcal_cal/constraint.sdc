@@ -13,7 +13,13 @@ set_input_delay -clock clk -min 50 [get_ports dec]
 # rst_n is asynchronous, and its release is timed by the two-flop synchroniser
 set_false_path -from [get_ports rst_n]
 
+# fclk is asynchronous to the strobe and enters through a two-flop synchroniser
+set_false_path -from [get_ports fclk]
+
 # OUTPUTS
 # a new code must settle in the 50 ns before the next strobe evaluation, and the old one is not read after the clock edge
 set_output_delay -clock clk -max 50 [get_ports {trim[*] cal done}]
 set_output_delay -clock clk -min 0 [get_ports {trim[*] cal done}]
+
+# slow sets the filter's range, a level that nothing samples at the strobe's pace
+set_false_path -to [get_ports slow]

@@ -13,20 +13,32 @@ module elmcal_cal_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       dec = 1'bx;
+    logic       fclk = 1'bx;
     logic [5:0] trim;
     logic       cal;
     logic       done;
+    logic       slow;
 
     elmcal_cal dut (
         .clk  (clk),
         .rst_n(rst_n),
         .dec  (dec),
+        .fclk (fclk),
         .trim (trim),
         .cal  (cal),
-        .done (done)
+        .done (done),
+        .slow (slow)
     );
 
     always #50 clk = ~clk;
+
+    // FCLK at 250 kHz, unknown until reset is released
+    bit fclk_running = 1'b0;
+
+    always begin
+        #2000;
+        fclk = fclk_running ? (fclk === 1'b1 ? 1'b0 : 1'b1) : 1'bx;
+    end
 
     // UNKNOWN OUTPUTS
     // The reduction XOR stands in for $isunknown(), which Icarus 13 gets wrong on a concatenation.
@@ -34,10 +46,11 @@ module elmcal_cal_reset_tb;
     int unknowns = 0;
 
     task automatic sample(input string where);
-        if (armed && (^{trim, cal, done}) === 1'bx) begin
+        if (armed && (^{trim, cal, done, slow}) === 1'bx) begin
             unknowns++;
             if (unknowns <= MessageLimit)
-                $display("unknown output %s at %0t: trim %b cal %b done %b", where, $realtime, trim, cal, done);
+                $display("unknown output %s at %0t: trim %b cal %b done %b slow %b", where, $realtime,
+                         trim, cal, done, slow);
         end
     endtask
 
@@ -46,7 +59,7 @@ module elmcal_cal_reset_tb;
         sample(clk ? "after the rising edge" : "after the falling edge");
     end
 
-    always @(trim or cal or done) sample("on an output change");
+    always @(trim or cal or done or slow) sample("on an output change");
 
     // DECISIONS
     // A 16-bit Fibonacci LFSR gives the pattern. One decision in eight is left unknown, as from a
@@ -80,6 +93,7 @@ module elmcal_cal_reset_tb;
         #30;
         rst_n = 1'b1;
         deciding = 1'b1;
+        fclk_running = 1'b1;
         sample("at the release");
 
         edge_index = -1;
@@ -96,6 +110,7 @@ module elmcal_cal_reset_tb;
 
         repeat (HoldEdges) @(posedge clk);
         #60;
+        $display("slow %b with FCLK at 40 strobes a period", slow);
 
         $display("unknowns = %0d", unknowns);
         $finish;

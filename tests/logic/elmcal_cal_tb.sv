@@ -7,26 +7,54 @@ module elmcal_cal_tb;
     localparam int HoldEdges = 20;
     localparam int MessagesPerCase = 10;
     localparam int MinResetNs = 230;
-    localparam logic [7:0] ResetOutputs = {6'b100000, 1'b0, 1'b0};
+    localparam logic [8:0] ResetOutputs = {6'b100000, 1'b0, 1'b0, 1'b0};
+    localparam int StoppedStrobes = 40;   // strobes a period counts while FCLK is stopped
 
     // DEVICE
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       dec = 1'b0;
+    logic       fclk = 1'b0;
     logic [5:0] trim;
     logic       cal;
     logic       done;
+    logic       slow;
 
     elmcal_cal dut (
         .clk  (clk),
         .rst_n(rst_n),
         .dec  (dec),
+        .fclk (fclk),
         .trim (trim),
         .cal  (cal),
-        .done (done)
+        .done (done),
+        .slow (slow)
     );
 
     always #50 clk = ~clk;
+
+    // FILTER CLOCK
+    // The period is a whole number of strobes, read at the start of each period, and 0 holds FCLK
+    // low. Every edge falls 37 ns after a clk edge.
+    int fclk_strobes = 10;
+    int fclk_rises = 0;
+
+    initial begin
+        #87;
+        forever begin
+            if (fclk_strobes == 0) begin
+                fclk = 1'b0;
+                #100;
+            end else begin
+                fclk = 1'b1;
+                #(fclk_strobes * 50);
+                fclk = 1'b0;
+                #(fclk_strobes * 50);
+            end
+        end
+    end
+
+    always @(posedge fclk) fclk_rises++;
 
     // CASES
     string       case_names[$];
@@ -37,6 +65,12 @@ module elmcal_cal_tb;
     string       case_reset_phases[$];
     int          case_codes[$];
     int          case_done_edges[$];
+
+    string       range_names[$];
+    int          range_strobes[$];
+    int          range_periods[$];
+    bit          range_resets[$];
+    bit          range_expected[$];
 
     string       fields[$];
 
@@ -59,6 +93,8 @@ module elmcal_cal_tb;
     bit          finished = 1'b0;
     int          done_edge;
     logic [7:0]  held_outputs;
+    bit          range_active = 1'b0;
+    int          slow_changes;
 
     int          failed_cases = 0;
     bit          case_failed;
@@ -78,7 +114,7 @@ module elmcal_cal_tb;
 
     // Icarus 13 gives $isunknown() of a concatenation as 1 even when every bit is known, so the
     // reduction XOR is used instead.
-    function automatic bit unknown(input logic [7:0] outputs);
+    function automatic bit unknown(input logic [8:0] outputs);
         return (^outputs) === 1'bx;
     endfunction
 
@@ -171,6 +207,11 @@ module elmcal_cal_tb;
             first = fields[0];
             if (first[0] == "#") continue;
 
+            if (first == "range") begin
+                read_range(path, line_number);
+                continue;
+            end
+
             problem = "";
             if (fields.size() != 8) begin
                 problem = $sformatf("%0d fields instead of 8", fields.size());
@@ -213,6 +254,41 @@ module elmcal_cal_tb;
         $fclose(file);
 
         if (case_names.size() == 0) $fatal(1, "no cases in %s", path);
+        if (range_names.size() == 0) $fatal(1, "no range cases in %s", path);
+    endtask
+
+    // range name fclk_strobes fclk_periods reset expected_slow
+    task automatic read_range(input string path, input int line_number);
+        string problem;
+        int    strobes;
+        int    periods;
+
+        problem = "";
+        if (fields.size() != 6) begin
+            problem = $sformatf("range case with %0d fields instead of 6", fields.size());
+        end else if (!is_integer(fields[2]) || !is_integer(fields[3])) begin
+            problem = "fclk_strobes and fclk_periods must be decimal integers";
+        end else if (fields[4] != "0" && fields[4] != "1") begin
+            problem = "reset must be 0 or 1";
+        end else if (fields[5] != "0" && fields[5] != "1") begin
+            problem = "expected_slow must be 0 or 1";
+        end else begin
+            strobes = integer_value(fields[2]);
+            periods = integer_value(fields[3]);
+            if (strobes < 0 || strobes > 60) problem = "fclk_strobes outside 0 to 60";
+            else if (periods < 1) problem = "fclk_periods below 1";
+        end
+        foreach (range_names[i]) begin
+            if (problem == "" && range_names[i] == fields[1])
+                problem = $sformatf("range case name %s used twice", fields[1]);
+        end
+        if (problem != "") $fatal(1, "%s line %0d: %s", path, line_number, problem);
+
+        range_names.push_back(fields[1]);
+        range_strobes.push_back(strobes);
+        range_periods.push_back(periods);
+        range_resets.push_back(fields[4] == "1");
+        range_expected.push_back(fields[5] == "1");
     endtask
 
     // EDGE COUNT
@@ -230,9 +306,9 @@ module elmcal_cal_tb;
         rst_n = 1'b0;
 
         #1;
-        if ({trim, cal, done} !== ResetOutputs)
-            report_failure($sformatf("1 ns after rst_n fell: trim %b cal %b done %b, expected 100000 0 0",
-                                     trim, cal, done));
+        if ({trim, cal, done, slow} !== ResetOutputs)
+            report_failure($sformatf("1 ns after rst_n fell: trim %b cal %b done %b slow %b, expected 100000 0 0 0",
+                                     trim, cal, done, slow));
         armed = 1'b1;
         holding = 1'b1;
 
@@ -244,13 +320,15 @@ module elmcal_cal_tb;
         edge_index = -1;
     endtask
 
-    always @(trim or cal or done) begin
-        if (armed && unknown({trim, cal, done}))
-            report_failure($sformatf("output unknown: trim %b cal %b done %b", trim, cal, done));
-        if (holding && {trim, cal, done} !== ResetOutputs)
-            report_failure($sformatf("output moved while rst_n was low: trim %b cal %b done %b",
-                                     trim, cal, done));
+    always @(trim or cal or done or slow) begin
+        if (armed && unknown({trim, cal, done, slow}))
+            report_failure($sformatf("output unknown: trim %b cal %b done %b slow %b", trim, cal, done, slow));
+        if (holding && {trim, cal, done, slow} !== ResetOutputs)
+            report_failure($sformatf("output moved while rst_n was low: trim %b cal %b done %b slow %b",
+                                     trim, cal, done, slow));
     end
+
+    always @(slow) if (range_active) slow_changes++;
 
     // CHECKS AFTER EACH EDGE
     task automatic check_edge(input int index);
@@ -287,8 +365,8 @@ module elmcal_cal_tb;
         int   next_edge;
         logic level;
 
-        if (armed && unknown({trim, cal, done}))
-            report_failure($sformatf("output unknown: trim %b cal %b done %b", trim, cal, done));
+        if (armed && unknown({trim, cal, done, slow}))
+            report_failure($sformatf("output unknown: trim %b cal %b done %b slow %b", trim, cal, done, slow));
         if (final_run && rst_n === 1'b1 && edge_index >= 0 && !finished) check_edge(edge_index);
 
         next_edge = edge_index + 1;
@@ -332,6 +410,38 @@ module elmcal_cal_tb;
         final_run = 1'b0;
     endtask
 
+    // RANGE CASE
+    // Each case starts from where the last one left FCLK. The first period after a change may be
+    // of mixed length, so the range is judged after the last period and the synchroniser, and it
+    // may change once in the case (twice with a reset, which clears it).
+    int last_rise;   // static, because Icarus cannot wait on an automatic variable
+
+    task automatic run_range(input int index);
+        name = range_names[index];
+        case_failed = 1'b0;
+        messages = 0;
+
+        @(posedge clk);
+        #25;
+        range_active = 1'b0;
+        if (range_resets[index]) pulse_reset(0);
+        slow_changes = 0;
+        range_active = 1'b1;
+        fclk_strobes = range_strobes[index];
+
+        last_rise = fclk_rises + range_periods[index];
+        if (range_strobes[index] == 0) #(range_periods[index] * StoppedStrobes * 100);
+        else wait (fclk_rises >= last_rise);
+        repeat (4) @(posedge clk);
+        #1;
+
+        if (slow !== range_expected[index])
+            report_failure($sformatf("slow %b at the end, expected %b", slow, range_expected[index]));
+        if (slow_changes > 1)
+            report_failure($sformatf("slow changed %0d times", slow_changes));
+        range_active = 1'b0;
+    endtask
+
     initial begin
         string path;
 
@@ -340,8 +450,9 @@ module elmcal_cal_tb;
         read_cases(path);
 
         foreach (case_names[i]) run_case(i);
+        foreach (range_names[i]) run_range(i);
 
-        $display("cases = %0d", case_names.size());
+        $display("cases = %0d", case_names.size() + range_names.size());
         $display("failures = %0d", failed_cases);
         $finish;
     end
