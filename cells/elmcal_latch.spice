@@ -15,10 +15,10 @@ xm33 stagep INN stagetail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xr1 VDD stagep VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, gain 2 and a drop of 0.1 V
 xr2 VDD stagen VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 * When the StrongARM resets, its input pair's channel charge lifts these nodes. Held by the
-* loads alone they rose 1.1 V above VDD at ff, so each carries 50 fF, which keeps them within
+* loads alone they rose 1.1 V above VDD at ff, so each carries 53 fF, which keeps them within
 * 0.2 V of VDD and still settles in 7 ns, well inside the 50 ns before the next decision.
-xc1 stagep VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 54 fF with its edges
-xc2 stagen VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
+xc1 stagep VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF with its edges at tt
+xc2 stagen VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF with its edges at tt
 xm34 stagetail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, same as the preamp's
 xm35 stagetail IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit, 2 uA in all
 
