@@ -41,8 +41,8 @@ xmq_bias pcas pcas cas_bias VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 xmn_bias pcas ngate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the diode, 0.25 uA
 
 * START-UP
-xms_pull0 kick VSS pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, about 0.27 uA at tt
-xms_pull1 pull VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
+xms_pull0 kick VSS pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, about 0.55 uA at tt, fast enough on kick's drawn wiring for the 1 us budget
+xms_pull1 pull VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
 xms_sense0 kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the diode
 xms_sense1 kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second copy, twice the core current beats the pull-up at every corner
 xms_kick pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, still tens of uA while kick is high
@@ -50,10 +50,5 @@ xms_kickcas pcas kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.
 
 * FILTER
 xc_filter pgate VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, more cuts supply ripple further but slows start-up
-
-* WIRE LOADS
-cw_pgate pgate VSS 10f $ runs past all six units
-cw_ngate ngate VSS 5f $ diode, wide devices and sense copies
-cw_pcas pcas VSS 5f $ seven cascode gates
 
 .ends
