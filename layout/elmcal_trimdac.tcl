@@ -3,8 +3,10 @@ load elmcal_trimdac
 
 # ARRAY PLAN
 # Rows from top to bottom, three columns each. Digits are bit units, R the reference diodes,
-# H and L the upper and lower devices of the half unit, D a dummy. Every bit is point-symmetric
+# H and L the upper and lower units of the half unit, D a dummy. Every bit is point-symmetric
 # about the bit 0 unit in the middle. H faces L, and the odd reference unit faces a dummy.
+# A slot holds the unit's two devices side by side, the drain side on the right. The ring
+# columns hold only the device that faces the array.
 set plan {
     DRD
     R45
@@ -41,7 +43,9 @@ set plan {
 # Pad and strip offsets further down are those of the kit generator's drawing, measured from
 # the slot's lower left for units and from the device origin for inverters and switches. Check
 # them when the PDK is updated.
-set unit_width 20.58
+set device_width 20.58
+set device_gap 1.11  ;# a tap strip with its spacing
+set device_pitch [expr {$device_width + $device_gap}]
 set unit_height 1.38
 set row_pitch 1.7
 set track_pitch 0.6
@@ -145,7 +149,7 @@ set handle [open build/elmcal_trimdac.spice]
 set netlist [read $handle]
 close $handle
 for {set bit 0} {$bit < 6} {incr bit} {
-    set wanted($bit) [regexp -all -line "^xmu${bit}_" $netlist]
+    set wanted($bit) [regexp -all -line "^xmu${bit}_\[0-9\]+a " $netlist]
     set planned($bit) 0
 }
 
@@ -188,6 +192,12 @@ proc source_net {kind} {
     return VSS
 }
 
+proc slot_devices {column} {
+    global columns
+    if {$column == 0 || $column == $columns - 1} {return 1}
+    return 2
+}
+
 # CHANNELS
 # The channel right of grid column c carries the drains of column c and the sources of
 # column c + 1 on metal2 tracks, then a VSS track and a substrate tap strip.
@@ -205,7 +215,7 @@ for {set column 0} {$column < $columns - 1} {incr column} {
     foreach net $track_order {
         if {$net in $nets} {lappend tracks($column) $net}
     }
-    set channel_left [expr {$column_left($column) + $unit_width}]
+    set channel_left [expr {$column_left($column) + $device_pitch * [slot_devices $column] - $device_gap}]
     set index 0
     foreach net $tracks($column) {
         incr index
@@ -214,7 +224,7 @@ for {set column 0} {$column < $columns - 1} {incr column} {
     set track_x($column,VSS) [expr {$channel_left + $track_pitch * ($index + 1)}]
     set column_left([expr {$column + 1}]) [expr {$track_x($column,VSS) + 1.15}]
 }
-set array_right [expr {$column_left([expr {$columns - 1}]) + $unit_width}]
+set array_right [expr {$column_left([expr {$columns - 1}]) + $device_width}]
 set array_top [expr {$array_bottom + $row_pitch * ($rows - 1) + $unit_height}]
 
 # GUARD RING
@@ -245,7 +255,15 @@ for {set row 0} {$row < $rows} {incr row} {
             default {set name xmu${kind}_$count($kind)}
         }
         if {[info exists count($kind)]} {incr count($kind)}
-        place $unit $name [expr {$left + 10.29}] $middle
+        set devices [slot_devices $column]
+        set right [expr {$left + $device_pitch * ($devices - 1)}]
+        if {$devices == 1} {
+            place $unit $name [expr {$left + 10.29}] $middle
+        } else {
+            place $unit ${name}b [expr {$left + 10.29}] $middle
+            place $unit ${name}a [expr {$right + 10.29}] $middle
+            rect m1 [expr {$left + 20.32}] [expr {$middle - 0.16}] [expr {$right + 0.26}] [expr {$middle + 0.16}]
+        }
 
         # Source pad to its track, or to the ring for the left dummy column
         if {$column == 0} {
@@ -262,20 +280,24 @@ for {set row 0} {$row < $rows} {incr row} {
 
         # Dummies have drain, source and gate strapped together on metal1
         if {$kind eq "D"} {
-            rect m1 [expr {$left + 0.03}] [expr {$bottom + 0.44}] [expr {$left + 0.45}] [expr {$bottom + 1.33}]
-            rect m1 [expr {$left + 20.13}] [expr {$bottom + 0.44}] [expr {$left + 20.55}] [expr {$bottom + 1.33}]
+            for {set device 0} {$device < $devices} {incr device} {
+                set x [expr {$left + $device_pitch * $device}]
+                rect m1 [expr {$x + 0.03}] [expr {$bottom + 0.44}] [expr {$x + 0.45}] [expr {$bottom + 1.33}]
+                rect m1 [expr {$x + 20.13}] [expr {$bottom + 0.44}] [expr {$x + 20.55}] [expr {$bottom + 1.33}]
+            }
             continue
         }
 
         # Drain pad to its track
         set net [drain_net $kind]
         set x $track_x($column,$net)
-        rect m1 [expr {$left + 20.32}] [expr {$middle - 0.16}] [expr {$x + 0.16}] [expr {$middle + 0.16}]
+        rect m1 [expr {$right + 20.32}] [expr {$middle - 0.16}] [expr {$x + 0.16}] [expr {$middle + 0.16}]
         via1 $x $middle
         lappend track_rows($column,$net) $middle
 
-        # Gate to the IDAC line over the column
+        # Gates to the IDAC lines over the column
         via1 [expr {$left + 10.29}] [expr {$bottom + 1.215}]
+        via1 [expr {$right + 10.29}] [expr {$bottom + 1.215}]
         lappend gate_rows($column) [expr {$bottom + 1.215}]
     }
 }
@@ -308,13 +330,23 @@ for {set channel 0} {$channel < $columns - 1} {incr channel} {
     }
 }
 
+# Slot taps
+# A slot of two 20 um devices is too long for the 15 um latch-up distance from the channel
+# taps alone (LU.2), so another strip runs between its devices.
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set tap_x [expr {$column_left($column) + $device_width + $device_gap / 2.0}]
+    tap psubdiff [expr {$tap_x - 0.225}] $ring_bottom [expr {$tap_x + 0.225}] $ring_top 0
+}
+
 # Gate lines
 for {set column 1} {$column < $columns - 1} {incr column} {
-    set x [expr {$column_left($column) + 10.29}]
     set top [tcl::mathfunc::max {*}$gate_rows($column)]
-    rect m2 [expr {$x - 0.15}] [expr {$bus_y(IDAC) - 0.2}] [expr {$x + 0.15}] [expr {$top + 0.16}]
-    via2 $x $bus_y(IDAC)
-    lappend bus_x(IDAC) $x
+    foreach device {0 1} {
+        set x [expr {$column_left($column) + $device_pitch * $device + 10.29}]
+        rect m2 [expr {$x - 0.15}] [expr {$bus_y(IDAC) - 0.2}] [expr {$x + 0.15}] [expr {$top + 0.16}]
+        via2 $x $bus_y(IDAC)
+        lappend bus_x(IDAC) $x
+    }
 }
 
 # SLICES
