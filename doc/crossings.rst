@@ -69,10 +69,10 @@ Block benches at the crossing corners
   budget of 7 to 9. The first run, with 64 kohm loads, gave 6.94 at ss_cold_low. The loads grew
   by 4% (strips of 34.6 um in place of 33.25 um), and the preamp's own row in
   ``signoff/elmcal_preamp.toml`` holds the same window at CI's corners.
-* ``dac CROSSING --samples 0``, the trim DAC alone: mid-scale DNL of -0.034 step or less
-  (ff_cold_low), step 58.8 to 59.4 nA.
-* ``trim CROSSING``, the trim span with preamp, DAC, bias and latch: shorter side 27.0 mV
-  (ff_cold_low) against 20 mV, longer side 38.1 mV (ff_hot_1v62_low) against 45 mV. The tt-only
+* ``dac CROSSING --samples 0``, the trim DAC alone: mid-scale DNL of -0.017 step or less
+  (ff_cold_low), step 58.8 to 59.0 nA.
+* ``trim CROSSING``, the trim span with preamp, DAC, bias and latch: shorter side 26.9 mV
+  (ff_cold_low) against 20 mV, longer side 38.0 mV (ff_hot_1v62_low) against 45 mV. The tt-only
   window of 28.8 to 35.2 mV is printed as missed at these corners, where it does not apply.
 * ``latch CROSSING``, the latch alone with 80 mV at its input: 1.59 ns or less (ss_cold_low)
   against 2.5 ns. The input stage's outputs peak 0.19 V above VDD at most (ff_cold_low, 2.17 V at
@@ -86,8 +86,8 @@ Decisions and trim at 105 C, 1.62 V, VREF 1.4 V (R3)
 * ``decide --corner ss_hot_1v62_high,tt_hot_1v62,ff_hot_1v62_low --at vcm=1.4 --at
   ripple=0,0.1``: no wrong decision in 200 strobes at any of the three corners, with and without
   the ripple, nominal and on six seeds at each (the configuration's seed row comes along).
-* ``trim --corner ss_hot_1v62_high,tt_hot_1v62,ff_hot_1v62_low --at vcm=1.4``: span 36.0 to 36.9
-  mV, shorter side 35.4 mV, longer side 37.5 mV, so the pair stays in saturation with the
+* ``trim --corner ss_hot_1v62_high,tt_hot_1v62,ff_hot_1v62_low --at vcm=1.4``: span 36.0 to 36.8
+  mV, shorter side 35.4 mV, longer side 37.4 mV, so the pair stays in saturation with the
   preamp's load drop near 0.65 V (review finding W2).
 
 Decisions under ripple on seeds (R10)
@@ -108,12 +108,15 @@ Calibration from a supply ramp (R6)
 Trim DAC unit matching (R2)
 ---------------------------
 
-* ``dac --corner tt,ss_cold,ff_hot --samples 30``, the DAC alone: mid-scale DNL sigma 0.152 step at tt, 0.166 at
-  ss_cold and 0.139 at ff_hot, so the unit sigma (DNL sigma over the square root of 63) is
-  1.92%, 2.09% and 1.75%. The mean plus 3 sigma is 0.46, 0.50 and 0.42 step against the 0.48
-  step that a 2% unit gives. The budget of 2% is a typical figure and holds at tt. At ss_cold it
-  is missed by 0.09%, which stands in ``signoff/pending``. The residual on seeds holds there
-  (0.3 mV worst on 12 seeds), because the step at ss_cold is 0.75 mV.
+* ``dac --corner tt,ss_cold,ff_hot --samples 30``, the DAC alone: mid-scale DNL sigma 0.083 step
+  at tt, 0.092 at ss_cold and 0.076 at ff_hot, so the unit sigma (DNL sigma over the square root
+  of 63) is 1.05%, 1.16% and 0.95%. The mean is -0.018 step at each corner, and the mean plus or
+  minus 3 sigma reaches 0.27, 0.29 and 0.25 step against the 0.48 step that a 2% unit gives.
+* Each unit is two 0.5/20 um devices in series. A single 0.5/20 um device gave 1.92%, 2.09% and
+  1.75%, and the kit's models end at L = 20 um. A wider single device gains less than its area
+  promises, because it moves toward weak inversion and its output conductance grows (0.015 to
+  0.061 per volt of the unit current from W = 0.5 to 2 um at ss_cold). On the schematic, 2/20 um
+  gave 1.89% at ss_cold, but the mean DNL moved to -0.10 step and the mean less 3 sigma to -0.55.
 
 Residual on 12 seeds (V2)
 -------------------------

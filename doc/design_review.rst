@@ -35,10 +35,11 @@ that none does yet.
      - medium
      - DAC unit sigma 2% or less, residual budgeted at 3 sigma (1.6 mV at 105 C).
      - The DAC alone with 30 seeds at each corner, outside CI (``doc/crossings.rst``): unit
-       sigma 1.92% at tt, 2.09% at ss_cold (on the pending list) and 1.75% at ff_hot. The
-       project's row dac_midscale_dnl holds the tt figure in CI. The model's histogram
-       (``make histogram``, 1000 draws from the block terms of 30 seeds at each corner,
-       outside CI): worst residual 0.65 mV at tt, 0.57 mV at ss_cold, 0.88 mV at ff_hot.
+       sigma 1.05% at tt, 1.16% at ss_cold and 0.95% at ff_hot, with every unit two 0.5/20 um
+       devices in series. The project's row dac_midscale_dnl holds the tt figure in CI. The
+       model's histogram (``make histogram``, 1000 draws from the block terms of 30 seeds at
+       each corner, outside CI, drawn with the earlier single-device units): worst residual
+       0.65 mV at tt, 0.57 mV at ss_cold, 0.88 mV at ff_hot.
    * - R3
      - A preamp gain of 15 drops 0.75 V in each load. At 105 C, 1.62 V and VREF 1.4 V the
        pair's drain falls below its source and the decisions go wrong.
@@ -51,7 +52,8 @@ that none does yet.
      - The hot side of the span has half the margin. 32 mV at tt becomes 42.8 mV at 105 C
        against 45 mV.
      - medium
-     - Span of 30.5 mV at tt, budget of -28% to +34%, DAC sources 20 um long.
+     - Span of 30.5 mV at tt, budget of -28% to +34%, DAC sources 40 um long (two 20 um
+       devices in series).
      - trim_span_typical, trim_span_min and trim_span_max at every corner in CI.
    * - R5
      - The CI estimate of 60 runs grows to 76 whole-circuit runs and 88 transients, about

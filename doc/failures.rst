@@ -119,8 +119,12 @@ Layout
   ``magic::gencell_makecell`` after ``units microns`` had no contacts or metal. Each device is
   now generated once through ``magic::gencell`` and placed as copies with ``getcell``.
 * Trim DAC: the mid-scale DNL on 30 seeds reached 0.50 step (mean plus 3 sigma) at ss_cold against
-  the 0.48 step that a 2% unit gives, a unit sigma of 2.09%. The 2% budget is a typical figure,
-  so the block's row runs at tt. The step at ss_cold is 0.75 mV, so the residual keeps its room.
+  the 0.48 step that a 2% unit gives, a unit sigma of 2.09%, with each unit one 0.5/20 um device.
+  The kit's models end at L = 20 um, and wider devices gained little (1.89% at 2/20 um on the
+  schematic), so each unit is now two 0.5/20 um devices in series, which gives 1.16% at ss_cold.
+* Trim DAC: DRC LU.2 on the first drawing of the series units. A slot of two 20 um devices left
+  the middle of the pair more than 15 um from the channel taps, so a tap strip now runs between
+  the two devices of every slot.
 * Preamp: DRC nwell.2a and hvi.5, where the generated PMOS wells reached 0.01 um below the painted
   well and left a 0.31 um notch. The PMOS switches were raised by 0.05 um.
 * Preamp: DRC m2.2 at 0.05 um notches between 0.4 um via pads and a 0.3 um metal2 jumper. The
