@@ -1,17 +1,24 @@
 elmcal calibration: pre-trim offset, strobe count, code and residual offset
 * Strobe k rises at {start} + 50 ns + k x 100 ns and its input changes at the falling edge
-* before it. Reset holds code 100000 for the pre-trim ramp (strobes 0 to 60), release comes at
-* strobe 61, and the residual staircase (strobes 125 to 155) starts well after the latest
-* possible DONE. With tramp above zero the supply ramps up from zero in tramp, and start
-* (a whole number of strobe periods) leaves the bias that long to settle before strobe 0.
+* before it. Reset holds code 100000 for the pre-trim ramp (strobes 0 to 24), release comes at
+* strobe 25, and the residual staircase (strobes 90 to 120) starts after the latest DONE that
+* the strobe row allows (64 strobes from the release). With tramp above zero the supply ramps up
+* from zero in tramp, and start (a whole number of strobe periods) leaves the bias that long to
+* settle before strobe 0.
 
 .param vcm=1.2
 .param tramp=0
 .param start=0
 .csparam start={start}
-.csparam tstop={start + 15.7u}
+.csparam tstop={start + 12.2u}
 
 .include cells/elmcal.spice
+
+* SIMULATOR SETTINGS
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 3, the
+* KLU solver, device bypass and a 10 ns step limit take about 60% off the CPU time. At tt they
+* moved the residual threshold, read in 0.01 mV steps, by 0.04 mV.
+.option klu bypass=1
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd})
@@ -21,14 +28,15 @@ rref vref_src vref 1k
 * STROBE AND RESET
 vstrobe strobe_src 0 pulse(0 {vdd} {start + 50n} 1n 1n 49n 100n)
 rstrobe strobe_src strobe 100
-vrst rst_src 0 pwl(0 0 {start + 6.12u} 0 {start + 6.121u} {vdd})
+vrst rst_src 0 pwl(0 0 {start + 2.52u} 0 {start + 2.521u} {vdd})
 rrst rst_src rst_n 1k
 
 * PREAMP INPUT
-* Pre-trim ramp from -30 mV in 1 mV steps, then zero, then the residual staircase from -3 mV
-* in 0.2 mV steps, one step a strobe.
-bin in_src 0 v = {vcm} + (time - {start} < 6.1u ? (-30m + 1m*max(floor((time - {start})/100n), 0)) : 0)
-+ + (time - {start} > 12.5u ? (-3m + 0.2m*(floor((time - {start})/100n) - 125)) : 0)
+* Pre-trim ramp from -12 mV in 1 mV steps, then zero, then the residual staircase from -3 mV
+* in 0.2 mV steps, one step a strobe. The ramp reaches about twice the widest pre-trim offset
+* on CI's seeds (6.5 mV), and a part beyond it fails the run.
+bin in_src 0 v = {vcm} + (time - {start} < 2.5u ? (-12m + 1m*max(floor((time - {start})/100n), 0)) : 0)
++ + (time - {start} > 9u ? (-3m + 0.2m*(floor((time - {start})/100n) - 90)) : 0)
 rin in_src inp 10k
 
 * FILTER AT THE PREAMP INPUT
@@ -45,18 +53,19 @@ xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_
 cout out 0 20f
 
 .control
+set xtrtol=3
 save v(vdd) v(out) v(done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(inp) v(vref)
-tran 1n $&tstop
+tran 10n $&tstop
 
 let settled = tstop - 10n
 meas tran supply find v(vdd) at=$&settled
 let half = supply/2
-let stair_start = 125
+let stair_start = 90
 
 * pre-trim offset: first strobe of the ramp with OUT high
 let first = -1
 let k = 0
-while k lt 61
+while k lt 25
   let ts = start + 50n + k*100n + 40n
   meas tran level find v(out) at=$&ts
   if (level gt half) & (first lt 0)
@@ -65,7 +74,7 @@ while k lt 61
   let k = k + 1
 end
 if first gt 0
-  let pretrim = -30 + (first - 0.5)
+  let pretrim = -12 + (first - 0.5)
   echo "pretrim_mv = $&pretrim"
 else
   echo "error: OUT did not change on the pre-trim ramp"
@@ -78,7 +87,7 @@ let strobes = ceil((tdone - trelease)/100n)
 echo "strobes = $&strobes"
 
 * code after DONE
-let ts = start + 12.4u
+let ts = start + 8.95u
 let code = 0
 let weight = 1
 foreach bit t0 t1 t2 t3 t4 t5

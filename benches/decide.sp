@@ -1,10 +1,10 @@
 elmcal decisions at 5 mV past the calibrated threshold, with supply ripple
-* After calibration a staircase of 0.2 mV a strobe (strobes 60 to 90) finds the threshold with
-* the supply steady. From strobe 92 the input sits at the threshold plus or minus 5 mV for 100
-* strobes in a fixed pseudo-random order, then the same 100 inverted, so that every phase of
-* the ripple meets both polarities. 100 strobes span exactly 33 periods of the 3.3 MHz ripple,
-* which starts at 9.2 us. Strobe k rises at 50 ns + k x 100 ns, its input changes at the
-* falling edge before it.
+* After calibration a staircase of 0.2 mV a strobe from -2 to 2 mV (strobes 60 to 80) finds the
+* threshold with the supply steady. From strobe 82 the input sits at the threshold plus or minus
+* 5 mV for 100 strobes in a fixed pseudo-random order. With ripple the same 100 follow inverted,
+* so that every phase of the ripple meets both polarities. 100 strobes span exactly 33 periods
+* of the 3.3 MHz ripple, which starts at 8.2 us. Strobe k rises at 50 ns + k x 100 ns, its
+* input changes at the falling edge before it.
 *
 * The threshold is carried into the pattern by a sample-and-hold in the stimulus, in one
 * transient, because the logic's Icarus co-simulation runs once in an ngspice process and a
@@ -12,18 +12,26 @@ elmcal decisions at 5 mV past the calibrated threshold, with supply ripple
 
 .param vcm=1.2
 .param ripple=0
+.csparam strobes={ripple > 0 ? 200 : 100}
+.csparam tstop={ripple > 0 ? 28.2u : 18.2u}
 
 .include cells/elmcal.spice
 
-* pattern polarity of strobe k counted from 92, from the golden-angle sequence
+* SIMULATOR SETTINGS
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 3, the
+* KLU solver, device bypass and a 10 ns step limit take about 60% off the CPU time. At tt they
+* moved the residual threshold, read in 0.01 mV steps, by 0.04 mV.
+.option klu bypass=1
+
+* pattern polarity of strobe k counted from 82, from the golden-angle sequence
 .func polarity(k) = (k < 100 ? 1 : -1) * (sin(2.39996323*(k < 100 ? k : k - 100) + 0.7) > 0 ? 1 : -1)
 
 * SUPPLY WITH RIPPLE
 * The square's low level is min(max(vdd - ripple/2, 1.62), 1.98 - ripple), so it stays inside
 * the supply range.
 vsupply vdd_steady 0 {vdd}
-vlevel vdd_level vdd_steady pulse(0 {min(max(vdd - ripple/2, 1.62), 1.98 - ripple) - vdd} 9.2u 1n 1n 1 2)
-vripple vdd vdd_level pulse(0 {ripple} 9.2u 1n 1n {0.5/3.3e6 - 1n} {1/3.3e6})
+vlevel vdd_level vdd_steady pulse(0 {min(max(vdd - ripple/2, 1.62), 1.98 - ripple) - vdd} 8.2u 1n 1n 1 2)
+vripple vdd vdd_level pulse(0 {ripple} 8.2u 1n 1n {0.5/3.3e6 - 1n} {1/3.3e6})
 
 * REFERENCE, STROBE AND RESET
 vref vref_src 0 {vcm}
@@ -35,8 +43,8 @@ rrst rst_src rst_n 1k
 
 * THRESHOLD SEARCH
 * found latches at the first high OUT on the staircase, and hold keeps the step's level.
-bstair stair 0 v = (time > 6u ? -3m + 0.2m*(floor(time/100n) - 60) : -3m)
-bfound 0 found i = (time > 6.06u && time < 9.1u && v(out) > 0.5*v(vdd_steady) && v(found) < 1) ? 1m : 0
+bstair stair 0 v = (time > 6u ? -2m + 0.2m*(floor(time/100n) - 60) : -2m)
+bfound 0 found i = (time > 6.06u && time < 8.1u && v(out) > 0.5*v(vdd_steady) && v(found) < 1) ? 1m : 0
 cfound found 0 1p
 rfound found 0 1t
 bhold 0 hold i = (v(found) < 0.5) ? 1m*(v(stair) - v(hold)) : 0
@@ -44,8 +52,8 @@ chold hold 0 1p
 rhold hold 0 1t
 
 * PREAMP INPUT
-bin in_src 0 v = {vcm} + (time < 6u ? 0 : (time < 9.2u ? v(stair)
-+ : v(hold) - 0.1m + 5m*polarity(floor(time/100n) - 92)))
+bin in_src 0 v = {vcm} + (time < 6u ? 0 : (time < 8.2u ? v(stair)
++ : v(hold) - 0.1m + 5m*polarity(floor(time/100n) - 82)))
 rin in_src inp 10k
 
 * FILTER AT THE PREAMP INPUT
@@ -62,20 +70,21 @@ xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_
 cout out 0 20f
 
 .control
+set xtrtol=3
 save v(vdd) v(out) v(done) v(found) v(hold)
-tran 1n 29.2u
+tran 10n $&tstop
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 meas tran tdone when v(done)=$&half rise=1
-meas tran flag find v(found) at=9.15u
-meas tran held find v(hold) at=9.15u
+meas tran flag find v(found) at=8.15u
+meas tran held find v(hold) at=8.15u
 let threshold = (held - 0.1m)*1000
 echo "threshold_mv = $&threshold"
 
 let wrong = 0
 let k = 0
-while k lt 200
-  let ts = 50n + (92 + k)*100n + 40n
+while k lt strobes
+  let ts = 50n + (82 + k)*100n + 40n
   meas tran level find v(out) at=$&ts
   let j = k
   let inverted = 0

@@ -9,6 +9,12 @@ elmcal whole IP: calibration, then the pin followed through the filter
 
 .include cells/elmcal.spice
 
+* SIMULATOR SETTINGS
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 3, the
+* KLU solver, device bypass and a 10 ns step limit take about 60% off the CPU time. At tt they
+* moved the residual threshold, read in 0.01 mV steps, by 0.04 mV.
+.option klu bypass=1
+
 vdd vdd 0 {vdd}
 vref vref_src 0 {vcm}
 rref vref_src vref 1k
@@ -29,8 +35,9 @@ cout out 0 20f
 .ic v(xdut.filtered)={vcm}
 
 .control
+set xtrtol=3
 save v(vdd) v(out) v(done)
-tran 1n 36u
+tran 10n 36u
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 meas tran donelevel find v(done) at=6.5u
