@@ -189,7 +189,7 @@ alter vdd dc=$vdd_level
 
 * LATCH OFFSET
 * The latch alone, its inputs held about the mid-scale level, found by bisection on one strobe
-* a step. OUT is read 45 ns into the strobe.
+* a step. OUT is read 8 ns into the strobe, three times the slow corner's delay.
 set low = -40m
 set high = 40m
 let step = 0
@@ -201,8 +201,8 @@ while step lt 10
   let side_n = $output_level - $trial/2
   alter vholdp dc=$&side_p
   alter vholdn dc=$&side_n
-  tran 0.1n 100n
-  meas tran level find v(out) at=95n
+  tran 0.1n 60n
+  meas tran level find v(out) at=58n
   if level gt $vdd_level/2
     set high = $trial
   else
