@@ -189,7 +189,7 @@ alter vdd dc=$vdd_level
 
 * LATCH OFFSET
 * The latch alone, its inputs held about the mid-scale level, found by bisection on one strobe
-* a step. OUT is read 8 ns into the strobe, three times the slow corner's delay.
+* a step. OUT is read 8 ns into the strobe, five times the delay at the slow corner.
 set low = -40m
 set high = 40m
 let step = 0
