@@ -76,6 +76,11 @@ Bias
   longer bias device keeps 0.25 V across them.
 * With trapezoidal integration the output currents rang for microseconds after the start-up
   kick and read tens of percent off. The start-up bench integrates with gear.
+* The first drawn bias settled in 1.084 us at ss_cold from the zero-current state, against the
+  block's own row of 1 us (0.990 us on the schematic with its wire estimates). The pull-up of
+  0.27 uA charged the kick net, and its 12 fF of drawn wiring held the start back. The start-up
+  leg was drawn together, with the sense pair as one two-finger device (5 fF on kick), and the
+  two pull-up devices are 10 um long instead of 20 um (0.55 uA), which gave 0.85 us.
 
 Benches
 -------
