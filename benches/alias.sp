@@ -1,9 +1,10 @@
 elmcal_scfilt interference at a harmonic of FCLK, shift of the filtered level
 * The pin sits at VREF + 10 mV through 10 kohm with a square of {amplitude} peak to peak added.
 * One run without the square, then one for each quarter period of delay of the square against
-* FCLK. The filtered level settles to the mean of what C1 carries into C2, so the post script
-* takes C1 as S1 opens, once the anti-alias sections have settled, rather than waiting seven
-* filter time constants (240 us at 250 kHz) for C2.
+* FCLK. The filtered level settles to the mean of what the two halves of C1 carry into C2, so
+* the post script takes each half as its S1 opens, once the anti-alias sections have settled
+* (5 clocks), rather than waiting seven filter time constants (240 us at 250 kHz) for C2. Four
+* clocks are sampled, a whole period of a square at a quarter of FCLK.
 
 .param fclk=1e6
 .param finterference=5e6
@@ -11,7 +12,7 @@ elmcal_scfilt interference at a harmonic of FCLK, shift of the filtered level
 .param amplitude=0.1
 .param phase=0
 .param square=0
-.csparam stop={5u + 4.5/fclk}
+.csparam stop={9/fclk}
 .csparam step={0.01/fclk}
 .options reltol=1e-4 chgtol=1e-18 method=gear gmin=1e-15
 
@@ -23,13 +24,19 @@ vvss vss 0 0
 vfclk fclk_source 0 pulse(0 {vdd} {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 rfclk fclk_source fclk 50
 
+* RANGE
+vslow slow 0 {fclk < 5e5 ? vdd : 0}
+
 * PIN
 vlevel level 0 {vcm + 10m}
-vsquare pin level pulse({-square*amplitude/2} {square*amplitude/2} {phase/finterference} 2n 2n
-+ {0.5/finterference - 2n} {1/finterference})
+* A delay of half a period or more is taken as the inverted square with half a period less, so
+* that the square is periodic from the start and no late edge leaves a step on the anti-alias
+* capacitors.
+vsquare pin level pulse({(phase < 0.5 ? -1 : 1)*square*amplitude/2} {(phase < 0.5 ? 1 : -1)*square*amplitude/2}
++ {(phase < 0.5 ? phase : phase - 0.5)/finterference} 2n 2n {0.5/finterference - 2n} {1/finterference})
 rpin pin in 10k
 
-xdut vdd vss in out fclk elmcal_scfilt
+xdut vdd vss in out fclk slow elmcal_scfilt
 
 * PREAMP LOAD
 * The preamp's own diode takes its bias from the bench, as the bias block would give it.
@@ -39,22 +46,22 @@ vcalb calb 0 {vdd}
 ipre vdd ipre 1u
 xpreamp vdd vss out vref cal calb outp outn ipre elmcal_preamp
 
-.ic v(out)={vcm + 10m} v(xdut.sample)={vcm + 10m} v(xdut.antialias1)={vcm + 10m}
-+ v(xdut.antialias2)={vcm + 10m}
+.ic v(out)={vcm + 10m} v(xdut.sample1)={vcm + 10m} v(xdut.sample2)={vcm + 10m}
++ v(xdut.antialias1)={vcm + 10m} v(xdut.antialias2)={vcm + 10m}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.phase1 xdut.sample
+save xdut.phase1 xdut.sample1 xdut.phase2 xdut.sample2
 tran $&step $&stop
-wrdata alias_reference.dat v(xdut.phase1) v(xdut.sample)
+wrdata alias_reference.dat v(xdut.phase1) v(xdut.sample1) v(xdut.phase2) v(xdut.sample2)
 foreach quarter 0 1 2 3
   alterparam square = 1
   alterparam phase = $quarter/4
   reset
-  save xdut.phase1 xdut.sample
+  save xdut.phase1 xdut.sample1 xdut.phase2 xdut.sample2
   tran $&step $&stop
-  wrdata alias_phase{$quarter}.dat v(xdut.phase1) v(xdut.sample)
+  wrdata alias_phase{$quarter}.dat v(xdut.phase1) v(xdut.sample1) v(xdut.phase2) v(xdut.sample2)
 end
 .endc
 

@@ -5,24 +5,37 @@ import numpy as np
 
 from filter_fit import FitError, crossings, read_waveform
 
-COLUMNS = ("time", "v(xdut.phase1)", "v(xdut.sample)")
+HALVES = (("v(xdut.phase1)", "v(xdut.sample1)"), ("v(xdut.phase2)", "v(xdut.sample2)"))
+COLUMNS = ("time",) + tuple(name for half in HALVES for name in half)
 PHASES = 4
-SETTLE = 5e-6  # s before the first sample is taken, while the anti-alias sections settle
+SETTLE_CLOCKS = 5  # before the first sample is taken, while the anti-alias sections settle
 MIN_SAMPLES = 3
 
 
-def held_level(path):
-    """Mean of C1 at the falling edges of phase 1 after the settling time."""
-    waveform = read_waveform(path, COLUMNS)
-    time, phase = waveform["time"], waveform["v(xdut.phase1)"]
+def falling_edges(path, time, phase):
     if phase.max() - phase.min() < 0.5:
-        raise FitError(f"{path}: phase 1 does not switch")
-    level = (phase.min() + phase.max()) / 2
-    instants = crossings(time, phase, level, rising=False)
-    instants = instants[instants > SETTLE]
-    if len(instants) < MIN_SAMPLES:
-        raise FitError(f"{path}: {len(instants)} samples after {SETTLE * 1e6:g} us, expected at least {MIN_SAMPLES}")
-    return float(np.mean(np.interp(instants, time, waveform["v(xdut.sample)"])))
+        raise FitError(f"{path}: a phase does not switch")
+    return crossings(time, phase, (phase.min() + phase.max()) / 2, rising=False)
+
+
+def held_level(path):
+    """Mean of the two halves of C1, each taken as its sampling switch opens, after the settling time.
+
+    Each half gives the same number of samples, so that both weigh the same, as they do in C2.
+    """
+    waveform = read_waveform(path, COLUMNS)
+    time = waveform["time"]
+    edges = [falling_edges(path, time, waveform[phase]) for phase, _ in HALVES]
+    if len(edges[0]) < 2:
+        raise FitError(f"{path}: phase 1 has too few edges")
+
+    settle = SETTLE_CLOCKS * float(np.median(np.diff(edges[0])))
+    edges = [instants[instants > settle] for instants in edges]
+    count = min(len(instants) for instants in edges)
+    if count < MIN_SAMPLES:
+        raise FitError(f"{path}: {count} samples a half after {SETTLE_CLOCKS} clocks, expected at least {MIN_SAMPLES}")
+    levels = [np.mean(np.interp(instants[:count], time, waveform[sample])) for instants, (_, sample) in zip(edges, HALVES)]
+    return float(np.mean(levels))
 
 
 def shifts(folder):

@@ -13,12 +13,16 @@ vvss vss 0 0
 vfclk fclk_source 0 pulse(0 {vdd} {0.25/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 rfclk fclk_source fclk 50
 
+* RANGE
+* SLOW is high below 500 kHz, as the logic sets it from its count of strobes a clock.
+vslow slow 0 {fclk < 5e5 ? vdd : 0}
+
 * PIN
 * The step lands 0.12 of a period after a rising edge, clear of both clock edges.
 vpin pin 0 pwl(0 1.1 {10.37/fclk} 1.1 {10.37/fclk+1n} 1.2)
 rpin pin in 10k
 
-xdut vdd vss in out fclk elmcal_scfilt
+xdut vdd vss in out fclk slow elmcal_scfilt
 
 * PREAMP LOAD
 * The preamp passes OUT to its input pair, CAL low, with VREF at the final pin level.
@@ -29,8 +33,9 @@ xbias vdd vss ipre idac elmcal_bias
 xpreamp vdd vss out vref cal calb outp outn ipre elmcal_preamp
 cidac idac vss 5f
 
-.ic v(out)=1.1 v(xdut.sample)=1.1
-.tran {0.002/fclk} {120.37/fclk} 0 {0.02/fclk}
+.ic v(out)=1.1 v(xdut.sample1)=1.1 v(xdut.sample2)=1.1
+* The run ends 70 clocks after the step, where (8/9)^70 of the step, 0.05 mV, is still to come.
+.tran {0.002/fclk} {80.37/fclk} 0 {0.02/fclk}
 
 .control
 save fclk out pin

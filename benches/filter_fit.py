@@ -9,7 +9,7 @@ DESIGN_POLE = 8 / 9
 MIN_ROWS = 50
 MIN_PAIRS = 8
 MAX_RESIDUAL = 0.01  # of the step, rms over the fitted samples
-SETTLE = 8e-6  # s after the step left out, while the anti-alias sections settle
+SETTLE_CLOCKS = 8  # after the step, left out while the anti-alias sections settle
 
 
 class FitError(Exception):
@@ -65,7 +65,7 @@ def crossings(time, signal, level, rising):
 
 
 def held_samples(waveform):
-    """OUT once a clock, halfway through FCLK high, while S2 is open."""
+    """OUT once a clock, halfway through FCLK high, when the share of that phase has settled."""
     time, clock = waveform["time"], waveform["v(fclk)"]
     level = (clock.min() + clock.max()) / 2
     rises = crossings(time, clock, level, rising=True)
@@ -116,7 +116,7 @@ def fit_pole(values):
 def analyse(path):
     waveform = read_waveform(path)
     clock_rate, instants, values = held_samples(waveform)
-    after = values[instants > step_time(waveform) + SETTLE]
+    after = values[instants > step_time(waveform) + SETTLE_CLOCKS / clock_rate]
     pole = fit_pole(after)
 
     f3db = clock_rate * math.log(1 / pole) / (2 * math.pi)

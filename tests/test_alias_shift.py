@@ -18,30 +18,37 @@ from filter_fit import FitError  # noqa: E402
 LEVEL = 1.21
 EDGE = 1e-9
 NAMES = ["alias_reference.dat"] + [f"alias_phase{quarter}.dat" for quarter in range(4)]
+HEADER = "time v(xdut.phase1) v(xdut.sample1) v(xdut.phase2) v(xdut.sample2)"
 
 
-def run_rows(level, clock_rate=1e6, cycles=10, early=0.0):
-    """Rows of time, v(xdut.phase1), v(xdut.sample): phase 1 high for the first half of each
-    period, C1 at level, and early added to C1 before the settling time."""
+def run_rows(level, clock_rate=1e6, cycles=10, early=0.0, second=None):
+    """Rows of time, v(xdut.phase1), v(xdut.sample1), v(xdut.phase2), v(xdut.sample2).
+
+    Phase 1 is high for the first half of each period and phase 2 for the second. Half 1 of C1
+    is at level and half 2 at second (level if None), and early is added to both before the
+    settling time.
+    """
     period = 1 / clock_rate
+    second = level if second is None else second
     rows = []
     for cycle in range(cycles):
         start = cycle * period
-        value = level + (early if start < alias_shift.SETTLE else 0.0)
+        extra = early if start < alias_shift.SETTLE_CLOCKS * period else 0.0
+        one, two = level + extra, second + extra
         rows += [
-            (start, 0.0, value),
-            (start + EDGE, 1.8, value),
-            (start + period / 8, 1.8, value),
-            (start + period / 4, 1.8, value),
-            (start + period / 2, 1.8, value),
-            (start + period / 2 + EDGE, 0.0, value),
-            (start + period * 5 / 8, 0.0, value),
-            (start + period * 3 / 4, 0.0, value),
+            (start, 0.0, one, 1.8, two),
+            (start + EDGE, 1.8, one, 0.0, two),
+            (start + period / 8, 1.8, one, 0.0, two),
+            (start + period / 4, 1.8, one, 0.0, two),
+            (start + period / 2, 1.8, one, 0.0, two),
+            (start + period / 2 + EDGE, 0.0, one, 1.8, two),
+            (start + period * 5 / 8, 0.0, one, 1.8, two),
+            (start + period * 3 / 4, 0.0, one, 1.8, two),
         ]
     return np.array(rows)
 
 
-def write(path, table, header="time v(xdut.phase1) v(xdut.sample)"):
+def write(path, table, header=HEADER):
     with open(path, "w") as handle:
         handle.write(header + "\n")
         for row in table:
@@ -87,17 +94,35 @@ class Shift(unittest.TestCase):
         self.write_runs([1e-3, 0.0, 0.0, 0.0], early=50e-3)
         self.assertAlmostEqual(self.figures()["shift_mv"], 1.0, places=6)
 
-    def test_250_khz_clock(self):
-        self.write_runs([0.0, 0.0, -1.5e-3, 0.0], clock_rate=2.5e5, cycles=9)
+    def test_settling_is_counted_in_clocks(self):
+        # At 250 kHz five clocks are 20 us, so samples at 5 to 20 us are still settling.
+        self.write_runs([0.0, 0.0, -1.5e-3, 0.0], clock_rate=2.5e5, cycles=9, early=50e-3)
         self.assertAlmostEqual(self.figures()["shift_mv"], 1.5, places=6)
 
+    def test_halves_weigh_the_same(self):
+        # An odd multiple of FCLK moves the two halves in opposite directions.
+        write(os.path.join(self.folder.name, NAMES[0]), run_rows(LEVEL))
+        for name in NAMES[1:]:
+            write(os.path.join(self.folder.name, name), run_rows(LEVEL + 4e-3, second=LEVEL - 2e-3))
+        self.assertAlmostEqual(self.figures()["shift_mv"], 1.0, places=6)
+
+    def test_halves_give_as_many_samples(self):
+        # Half 2 alone has a sample left at the end of this run, which must not be counted.
+        path = os.path.join(self.folder.name, "run.dat")
+        table = run_rows(LEVEL, cycles=8)
+        last = table[-1].copy()
+        tail = [(last[0] + 0.25e-6, 0.0, LEVEL, 0.0, LEVEL + 0.1), (last[0] + 0.5e-6, 0.0, LEVEL, 0.0, LEVEL + 0.1)]
+        write(path, np.vstack([table, tail]))
+        self.assertAlmostEqual(alias_shift.held_level(path), LEVEL, places=6)
+
     def test_held_level_is_taken_at_the_falling_edge(self):
-        # C1 is at the level while phase 1 is high and 0.1 V away while it is low.
+        # Each half is at the level while its phase is high and 0.1 V away while it is low.
         path = os.path.join(self.folder.name, "run.dat")
         table = run_rows(LEVEL)
-        table[:, 2] = np.where(table[:, 1] > 0.9, LEVEL, LEVEL + 0.1)
-        falls = np.flatnonzero((table[:-1, 1] > 0.9) & (table[1:, 1] < 0.9))
-        table[falls + 1, 2] = LEVEL
+        for phase, sample in ((1, 2), (3, 4)):
+            table[:, sample] = np.where(table[:, phase] > 0.9, LEVEL, LEVEL + 0.1)
+            falls = np.flatnonzero((table[:-1, phase] > 0.9) & (table[1:, phase] < 0.9))
+            table[falls + 1, sample] = LEVEL
         write(path, table)
         self.assertAlmostEqual(alias_shift.held_level(path), LEVEL, places=6)
 
@@ -133,18 +158,20 @@ class BadInput(unittest.TestCase):
         self.assertFails("is not numeric")
 
     def test_missing_column(self):
-        write(os.path.join(self.folder.name, "alias_phase3.dat"), run_rows(LEVEL)[:, :2], header="time v(xdut.phase1)")
-        self.assertFails("lacks the columns v(xdut.sample)")
+        write(os.path.join(self.folder.name, "alias_phase3.dat"), run_rows(LEVEL)[:, :4], header=HEADER.rsplit(" ", 1)[0])
+        self.assertFails("lacks the columns v(xdut.sample2)")
 
     def test_run_too_short_to_settle(self):
         write(os.path.join(self.folder.name, "alias_phase0.dat"), run_rows(LEVEL, cycles=7))
-        self.assertFails("samples after")
+        self.assertFails("samples a half after")
 
     def test_phase_that_never_switches(self):
-        table = run_rows(LEVEL)
-        table[:, 1] = 0.0
-        write(os.path.join(self.folder.name, "alias_reference.dat"), table)
-        self.assertFails("does not switch")
+        for column in (1, 3):
+            with self.subTest(column=column):
+                table = run_rows(LEVEL)
+                table[:, column] = 0.0
+                write(os.path.join(self.folder.name, "alias_reference.dat"), table)
+                self.assertFails("does not switch")
 
     def test_error_is_raised_in_process(self):
         os.remove(os.path.join(self.folder.name, "alias_phase0.dat"))

@@ -115,13 +115,17 @@ class PoleFit(unittest.TestCase):
         figures = self.analyse(staircase(DESIGN_POLE, antialias=1.5e-6))
         self.assertAlmostEqual(figures["f3db_khz"] / 18.75, 1, delta=0.01)
 
+    def test_anti_alias_pole_four_times_slower_at_250_khz_is_left_out(self):
+        figures = self.analyse(staircase(DESIGN_POLE, clock_rate=2.5e5, antialias=6e-6))
+        self.assertAlmostEqual(figures["f3db_khz"] / corner_khz(2.5e5, DESIGN_POLE), 1, delta=0.01)
+
     def test_anti_alias_pole_biases_a_fit_from_the_step(self):
-        settle = filter_fit.SETTLE
-        filter_fit.SETTLE = 0.0
+        settle = filter_fit.SETTLE_CLOCKS
+        filter_fit.SETTLE_CLOCKS = 0
         try:
             figures = self.analyse(staircase(DESIGN_POLE, antialias=1.5e-6))
         finally:
-            filter_fit.SETTLE = settle
+            filter_fit.SETTLE_CLOCKS = settle
         self.assertLess(figures["f3db_khz"] / 18.75, 0.95)
 
     def test_staircase_on_the_rising_edge_reads_the_same(self):
