@@ -63,7 +63,7 @@ rin in_src inp 10k
 vfclk fclk_src 0 pulse(0 {vdd} 20n 1n 1n 499n 1u)
 rfclk fclk_src fclk 100
 rpin in_src pin 10k
-xfilter vdd 0 pin inp fclk elmcal_scfilt
+xfilter vdd 0 pin inp fclk slow elmcal_scfilt
 
 xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
 xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_logic

@@ -31,7 +31,7 @@ iprobe 0 inp dc 0 ac 1
 
 * CIRCUIT
 xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xfilter vdd 0 pin inp fclk elmcal_scfilt
+xfilter vdd 0 pin inp fclk slow elmcal_scfilt
 cout out 0 20f
 
 * LOGIC

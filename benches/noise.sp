@@ -22,7 +22,7 @@ rpin in_src pin 10k noisy=0
 iprobe 0 inp dc 0 ac 1
 
 xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xfilter vdd 0 pin inp fclk elmcal_scfilt
+xfilter vdd 0 pin inp fclk 0 elmcal_scfilt
 cout out 0 20f
 
 vcal cal 0 0

@@ -1,57 +1,73 @@
-elmcal_scfilt with FCLK switched between 1 MHz and 250 kHz while a step settles
+elmcal whole IP with FCLK switched between 1 MHz and 250 kHz while the filter settles
 * The pin steps from 1.1 to 1.2 V at 10.37 us. FCLK changes to 250 kHz at 30.3 us and back to
 * 1 MHz at 80.3 us, each time at an arbitrary point of both clocks, so one phase is cut short or
-* stretched. OUT must keep rising toward the pin without a dip and end on it.
+* stretched. The logic counts the strobes between FCLK edges and switches the filter's range a
+* few FCLK periods after each change. The filtered pin must keep rising toward the pin without a
+* dip and end on it.
 
-.options reltol=1e-4 chgtol=1e-18 method=gear gmin=1e-15
+.param vcm=1.2
 
-vvdd vdd 0 {vdd}
-vvss vss 0 0
+.include cells/elmcal.spice
+.option klu bypass=1
+
+vdd vdd 0 {vdd}
+vref vref_src 0 {vcm}
+rref vref_src vref 1k
+
+* STROBE AND RESET
+vstrobe strobe_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rstrobe strobe_src strobe 100
+vrst rst_src 0 pwl(0 0 0.32u 0 0.321u {vdd})
+rrst rst_src rst_n 1k
 
 * CLOCK
 vfast fast 0 pulse(0 {vdd} 0.25u 1n 1n 499n 1u)
-vslow slow 0 pulse(0 {vdd} 1u 1n 1n 1999n 4u)
-bfclk fclk_source 0 v = (time < 30.3u || time > 80.3u) ? v(fast) : v(slow)
-rfclk fclk_source fclk 50
+vslowclock slowclock 0 pulse(0 {vdd} 1u 1n 1n 1999n 4u)
+bfclk fclk_src 0 v = (time < 30.3u || time > 80.3u) ? v(fast) : v(slowclock)
+rfclk fclk_src fclk 100
 
 * PIN
-vpin pin 0 pwl(0 1.1 10.37u 1.1 10.371u 1.2)
-rpin pin in 10k
+vpin pin_src 0 pwl(0 1.1 10.37u 1.1 10.371u 1.2)
+rpin pin_src pin 10k
 
-xdut vdd vss in out fclk elmcal_scfilt
+xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal
+cout out 0 20f
 
-* PREAMP LOAD
-vref vref 0 1.2
-vcal cal 0 0
-vcalb calb 0 {vdd}
-xbias vdd vss ipre idac elmcal_bias
-xpreamp vdd vss out vref cal calb outp outn ipre elmcal_preamp
-cidac idac vss 5f
-
-.ic v(out)=1.1 v(xdut.sample)=1.1
+.ic v(xdut.filtered)=1.1 v(xdut.xfilter.sample1)=1.1 v(xdut.xfilter.sample2)=1.1
++ v(xdut.xfilter.antialias1)=1.1 v(xdut.xfilter.antialias2)=1.1
 
 .control
-save out
-tran 100n 130u 0 20n
-meas tran final find v(out) at=129.9u
+set xtrtol=3
+save xdut.filtered xdut.slow
+tran 10n 130u
+meas tran slow_rise when v(xdut.slow)=0.9 rise=1
+meas tran slow_fall when v(xdut.slow)=0.9 fall=1
+let slow_rise_us = (slow_rise - 30.3u)*1e6
+let slow_fall_us = (slow_fall - 80.3u)*1e6
+meas tran final find v(xdut.filtered) at=129.9u
 let final_error_mv = (final - 1.2)*1000
 set final_error_mv = "$&final_error_mv"
-* the deepest fall of OUT below its running maximum, on a 100 ns grid
-linearize out
-let k = 1
-let length = length(out)
+
+* the deepest fall of the filtered pin below its running maximum after the step
+let filtered = v(xdut.filtered)
+let length = length(filtered)
+let k = 0
 let dip = 0
-let running = out[0]
+let running = 0
 while k lt length
-  if out[k] gt running
-    let running = out[k]
-  end
-  if running - out[k] gt dip
-    let dip = running - out[k]
+  if time[k] gt 10.37u
+    if filtered[k] gt running
+      let running = filtered[k]
+    end
+    if running - filtered[k] gt dip
+      let dip = running - filtered[k]
+    end
   end
   let k = k + 1
 end
 let dip_mv = dip*1000
+echo "slow_rise_us = $&slow_rise_us"
+echo "slow_fall_us = $&slow_fall_us"
 echo "dip_mv = $&dip_mv"
 echo "final_error_mv = $final_error_mv"
 .endc

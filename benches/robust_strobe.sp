@@ -27,7 +27,7 @@ rpin pin_src pin 10k
 
 xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal
 cout out 0 20f
-.ic v(xdut.filtered)={vcm + 30m} v(xdut.xfilter.sample)={vcm + 30m}
+.ic v(xdut.filtered)={vcm + 30m} v(xdut.xfilter.sample1)={vcm + 30m} v(xdut.xfilter.sample2)={vcm + 30m}
 
 .control
 save v(vdd) v(out) v(done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)

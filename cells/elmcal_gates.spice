@@ -10,7 +10,7 @@ xicalb CAL VSS VSS VDD VDD CALB sky130_fd_sc_hd__inv_1
 .ends elmcal_logic_gates
 
 .subckt elmcal_gates VDD VSS PIN VREF STROBE FCLK RST_N OUT DONE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-xfilter VDD VSS PIN filtered FCLK elmcal_scfilt
+xfilter VDD VSS PIN filtered FCLK slow elmcal_scfilt
 xcore VDD VSS filtered VREF STROBE cal calb TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT strobeb elmcal_core
 xlogic VDD VSS strobeb RST_N OUT FCLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 cal calb DONE slow elmcal_logic_gates
 
