@@ -3,8 +3,10 @@ elmcal_scfilt interference at a harmonic of FCLK, shift of the filtered level
 * One run without the square, then one for each quarter period of delay of the square against
 * FCLK. The filtered level settles to the mean of what the two halves of C1 carry into C2, so
 * the post script takes each half as its S1 opens, once the anti-alias sections have settled
-* (5 clocks), rather than waiting seven filter time constants (240 us at 250 kHz) for C2. Four
-* clocks are sampled, a whole period of a square at a quarter of FCLK.
+* (5 clocks), rather than waiting seven filter time constants (240 us at 250 kHz) for C2. A
+* square at a harmonic of FCLK repeats every clock, so one clock is sampled. Below FCLK the run
+* samples a whole period of the square (four clocks at a quarter of FCLK), so that its own mean
+* is zero over the samples.
 
 .param fclk=1e6
 .param finterference=5e6
@@ -12,7 +14,7 @@ elmcal_scfilt interference at a harmonic of FCLK, shift of the filtered level
 .param amplitude=0.1
 .param phase=0
 .param square=0
-.csparam stop={9/fclk}
+.csparam stop={(5 + max(1, floor(fclk/finterference + 0.5)))/fclk}
 .csparam step={0.01/fclk}
 .options reltol=1e-4 chgtol=1e-18 method=gear gmin=1e-15
 

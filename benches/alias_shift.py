@@ -9,7 +9,7 @@ HALVES = (("v(xdut.phase1)", "v(xdut.sample1)"), ("v(xdut.phase2)", "v(xdut.samp
 COLUMNS = ("time",) + tuple(name for half in HALVES for name in half)
 PHASES = 4
 SETTLE_CLOCKS = 5  # before the first sample is taken, while the anti-alias sections settle
-MIN_SAMPLES = 3
+MIN_SAMPLES = 1
 
 
 def falling_edges(path, time, phase):

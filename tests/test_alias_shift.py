@@ -162,7 +162,11 @@ class BadInput(unittest.TestCase):
         self.assertFails("lacks the columns v(xdut.sample2)")
 
     def test_run_too_short_to_settle(self):
-        write(os.path.join(self.folder.name, "alias_phase0.dat"), run_rows(LEVEL, cycles=7))
+        # Five clocks, with a row between each pair so that the file is long enough to be read.
+        table = run_rows(LEVEL, cycles=5)
+        middles = (table[:-1] + table[1:]) / 2
+        table = np.vstack([table, middles])
+        write(os.path.join(self.folder.name, "alias_phase0.dat"), table[np.argsort(table[:, 0], kind="stable")])
         self.assertFails("samples a half after")
 
     def test_phase_that_never_switches(self):
