@@ -9,7 +9,7 @@ JOBS ?= 2
 LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds build/gds/elmcal_bias.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists cases blocks-tt histogram datasheet robustness sim flow test unit signoff pending mismatch crossings layout-pictures clean
+.PHONY: all netlists cases blocks-tt histogram datasheet robustness sim flow test unit signoff pending mismatch crossings layout-pictures cost clean
 
 all: build/elmcal_trimdac.spice build/logic_cases.txt $(COSIM) $(GATES) $(LAYOUTS)
 
@@ -149,6 +149,21 @@ robustness: all
 	    --out build/robustness/strobe > build/robustness/strobe.log
 	signoff sim $(CONFIG) robust_reset --corner tt --out build/robustness/reset > build/robustness/reset.log
 	@grep -h -E '^robust_' build/robustness/*.log
+
+# CPU time of each bench at tt, one run after another, for the README's cost table, outside CI.
+# It prints the runs that the rows ask for at tt and their CPU seconds, signoff's own work included.
+COST_BENCHES := cal decide delay filter alias trim supply func model startup noise drift
+cost: all
+	@mkdir -p build/cost
+	@for bench in $(COST_BENCHES); do \
+	    rm -rf build/cost/$$bench; \
+	    /usr/bin/time -f "%U %S" -o build/cost/$$bench.time signoff sim $(CONFIG) $$bench --corner tt \
+	        --samples 0 -j 1 --out build/cost/$$bench > build/cost/$$bench.log 2>&1 \
+	        || { tail -n 20 build/cost/$$bench.log; exit 1; }; \
+	    runs=$$(find build/cost/$$bench/spec/$$bench -mindepth 1 -maxdepth 1 -type d | wc -l); \
+	    awk -v bench=$$bench -v runs=$$runs '{printf "%-8s %2d runs at tt, %6.0f s of CPU\n", bench, runs, $$1 + $$2}' \
+	        build/cost/$$bench.time; \
+	done
 
 unit:
 	$(PYTHON) -m unittest discover -s tests
