@@ -3,7 +3,9 @@ elmcal_scfilt step response and DC error
 .param fclk=1e6
 * The default gmin of 1 pS across every junction leaks a few pA off OUT, which the 40 Mohm of
 * the filter at 250 kHz turns into 0.1 mV. It is lowered so that the kit's diodes set the leakage.
-.options reltol=1e-4 chgtol=1e-18 method=gear gmin=1e-15
+* The charge tolerance is the default, because 1e-18 C took six times the CPU time and moved the
+* DC error at tt by 1 uV.
+.options reltol=1e-4 method=gear gmin=1e-15
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
