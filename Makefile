@@ -129,11 +129,11 @@ DATASHEET := build/datasheet
 datasheet: all
 	@mkdir -p $(DATASHEET)
 	signoff sim $(CONFIG) filter --corner tt --at fclk=1e6,2.5e5 -j $(JOBS) --out $(DATASHEET)/filter > $(DATASHEET)/filter.log
-	# the sweep reaches below the project row's 2 MHz, where a low harmonic of 250 kHz misses the
-	# row's 5 mV; only that miss is let through, and doc/figures.py fails on any missing case
+	# every point is a multiple of 250 kHz, and of 1 MHz from 1 MHz up, so that the alias bench's
+	# window holds whole periods of the square
 	signoff sim $(CONFIG) alias --corner tt --at fclk=1e6,2.5e5 \
-	    --at finterference=0.25e6,0.5e6,1e6,1.3e6,2e6,3.7e6,5e6,9e6,16e6,30e6 -j $(JOBS) \
-	    --out $(DATASHEET)/alias > $(DATASHEET)/alias.log || grep -q '^row alias_shift, missed' $(DATASHEET)/alias.log
+	    --at finterference=0.25e6,0.5e6,1e6,2e6,3e6,4e6,5e6,8e6,16e6,32e6 -j $(JOBS) \
+	    --out $(DATASHEET)/alias > $(DATASHEET)/alias.log
 	signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(DATASHEET)/transfer > $(DATASHEET)/transfer.log
 	signoff sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at overdrive=2m,5m,10m,20m,50m -j $(JOBS) \
 	    --out $(DATASHEET)/delay > $(DATASHEET)/delay.log

@@ -16,8 +16,7 @@ elmcal_scfilt interference at a harmonic of FCLK, shift of the filtered level
 .param square=0
 .csparam stop={(5 + max(1, floor(fclk/finterference + 0.5)))/fclk}
 .csparam step={0.01/fclk}
-* The filter bench's charge tolerance of 1e-18 C serves a DC error of some microvolts. Here the
-* default and device bypass cut the CPU time to a third and moved the shifts at tt by 0.02 mV.
+* Device bypass took a quarter off the CPU time and moved the shifts at tt by 0.02 mV or less.
 .options reltol=1e-4 method=gear gmin=1e-15
 .option bypass=1
 
