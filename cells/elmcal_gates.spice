@@ -2,7 +2,7 @@
 .include build/elmcal_cal.spice
 
 .subckt elmcal_logic_gates VDD VSS CLK RST_N DEC FCLK T0 T1 T2 T3 T4 T5 CAL CALB DONE SLOW
-* The latch's STROBEB inverter is sized for 5 fF, and the 24 registers' clock pins take 43 fF,
+* The latch's STROBEB inverter is sized for 5 fF, and the 34 registers' clock pins take 61 fF,
 * so one kit clock buffer stands in for the clock tree.
 xbclk CLK VSS VSS VDD VDD clk_tree sky130_fd_sc_hd__clkbuf_1
 xcal VDD VSS clk_tree RST_N DEC FCLK T0 T1 T2 T3 T4 T5 CAL DONE SLOW elmcal_cal

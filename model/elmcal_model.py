@@ -40,9 +40,11 @@ RESET_CODE = 0b100000
 FIRST_VOTE = 6
 STROBES_PER_BIT = 8
 DONE_EDGE = FIRST_VOTE + STROBES_PER_BIT * (BITS - 1) + VOTES
-# FCLK periods of this many strobes or more put the filter in its slow range (10 at 1 MHz, 40 at
-# 250 kHz)
-SLOW_PERIOD = 20
+# FCLK periods of this many strobes or more put the filter in its slow range (40 at 250 kHz), of
+# FAST_PERIOD or fewer in its fast range (10 at 1 MHz); reset gives the slow range
+SLOW_PERIOD = 24
+FAST_PERIOD = 16
+STROBE_NS = 100
 
 
 @dataclass
@@ -154,9 +156,17 @@ def search(decide):
     return code
 
 
-def filter_slow(strobes):
-    """The filter range that the logic picks for an FCLK period of that many strobes."""
-    return strobes >= SLOW_PERIOD
+def filter_slow(strobes, slow):
+    """The filter range that the logic picks for an FCLK period of that many strobes, from slow.
+
+    A period of a whole number of strobes counts that number, any other the whole numbers on
+    either side in turn. A count between the thresholds keeps the range.
+    """
+    if math.ceil(strobes) >= SLOW_PERIOD:
+        return True
+    if math.floor(strobes) <= FAST_PERIOD:
+        return False
+    return slow
 
 
 def calibrate(blocks, rng):

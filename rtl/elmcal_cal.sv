@@ -12,7 +12,8 @@ module elmcal_cal (
 
     localparam int unsigned SettleStrobes = 2;
     localparam int unsigned Votes = 7;
-    localparam int unsigned SlowPeriod = 20;   // strobes in an FCLK period from which the range is slow
+    localparam int unsigned SlowPeriod = 24;   // strobes in an FCLK period from which the range is slow
+    localparam int unsigned FastPeriod = 16;   // strobes in an FCLK period up to which the range is fast
 
     typedef enum logic [1:0] {
         Idle,
@@ -34,19 +35,23 @@ module elmcal_cal (
 
     // FILTER RANGE
     // The strobes between two rising edges of the synchronised FCLK pick the filter's range: 10 at
-    // 1 MHz, 40 at 250 kHz. The count runs on after DONE, so the range follows a change of FCLK.
+    // 1 MHz, 40 at 250 kHz. Between the two thresholds the range holds, so a period that is not a
+    // whole number of strobes cannot make it toggle. Reset gives the slow range, which filters the
+    // most, until a fast FCLK has been measured. The count runs on after DONE, so the range
+    // follows a change of FCLK.
     logic [2:0] fclk_pipe;   // two synchroniser flops, then the level one strobe earlier
     logic [5:0] period;      // strobes since the last rising edge, less one, saturating
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             fclk_pipe <= '0;
-            period    <= '0;
-            slow      <= 1'b0;
+            period    <= '1;
+            slow      <= 1'b1;
         end else begin
             fclk_pipe <= {fclk_pipe[1:0], fclk};
             if (fclk_pipe[1] && !fclk_pipe[2]) begin
-                slow   <= period >= SlowPeriod - 1;
+                if (period >= SlowPeriod - 1) slow <= 1'b1;
+                else if (period <= FastPeriod - 1) slow <= 1'b0;
                 period <= '0;
             end else if (period != '1) begin
                 period <= period + 1'b1;

@@ -7,8 +7,8 @@ module elmcal_cal_tb;
     localparam int HoldEdges = 20;
     localparam int MessagesPerCase = 10;
     localparam int MinResetNs = 230;
-    localparam logic [8:0] ResetOutputs = {6'b100000, 1'b0, 1'b0, 1'b0};
-    localparam int StoppedStrobes = 40;   // strobes a period counts while FCLK is stopped
+    localparam logic [8:0] ResetOutputs = {6'b100000, 1'b0, 1'b0, 1'b1};
+    localparam int StoppedNs = 4000;   // a period counts this long while FCLK is stopped
 
     // DEVICE
     logic       clk = 1'b0;
@@ -34,22 +34,22 @@ module elmcal_cal_tb;
     always #50 clk = ~clk;
 
     // FILTER CLOCK
-    // The period is a whole number of strobes, read at the start of each period, and 0 holds FCLK
-    // low. Every edge falls 37 ns after a clk edge.
-    int fclk_strobes = 10;
+    // The period in ns is read at the start of each period, and 0 holds FCLK low. Periods are
+    // multiples of 50 ns, so no edge meets a clk edge.
+    int fclk_period = 1000;
     int fclk_rises = 0;
 
     initial begin
         #87;
         forever begin
-            if (fclk_strobes == 0) begin
+            if (fclk_period == 0) begin
                 fclk = 1'b0;
                 #100;
             end else begin
                 fclk = 1'b1;
-                #(fclk_strobes * 50);
+                #(fclk_period / 2);
                 fclk = 1'b0;
-                #(fclk_strobes * 50);
+                #(fclk_period - fclk_period / 2);
             end
         end
     end
@@ -67,7 +67,7 @@ module elmcal_cal_tb;
     int          case_done_edges[$];
 
     string       range_names[$];
-    int          range_strobes[$];
+    int          range_periods_ns[$];
     int          range_periods[$];
     bit          range_resets[$];
     bit          range_expected[$];
@@ -257,25 +257,26 @@ module elmcal_cal_tb;
         if (range_names.size() == 0) $fatal(1, "no range cases in %s", path);
     endtask
 
-    // range name fclk_strobes fclk_periods reset expected_slow
+    // range name fclk_period_ns fclk_periods reset expected_slow
     task automatic read_range(input string path, input int line_number);
         string problem;
-        int    strobes;
+        int    period;
         int    periods;
 
         problem = "";
         if (fields.size() != 6) begin
             problem = $sformatf("range case with %0d fields instead of 6", fields.size());
         end else if (!is_integer(fields[2]) || !is_integer(fields[3])) begin
-            problem = "fclk_strobes and fclk_periods must be decimal integers";
+            problem = "fclk_period_ns and fclk_periods must be decimal integers";
         end else if (fields[4] != "0" && fields[4] != "1") begin
             problem = "reset must be 0 or 1";
         end else if (fields[5] != "0" && fields[5] != "1") begin
             problem = "expected_slow must be 0 or 1";
         end else begin
-            strobes = integer_value(fields[2]);
+            period = integer_value(fields[2]);
             periods = integer_value(fields[3]);
-            if (strobes < 0 || strobes > 60) problem = "fclk_strobes outside 0 to 60";
+            if (period < 0 || period > 6000 || period % 50 != 0)
+                problem = "fclk_period_ns is not a multiple of 50 from 0 to 6000";
             else if (periods < 1) problem = "fclk_periods below 1";
         end
         foreach (range_names[i]) begin
@@ -285,7 +286,7 @@ module elmcal_cal_tb;
         if (problem != "") $fatal(1, "%s line %0d: %s", path, line_number, problem);
 
         range_names.push_back(fields[1]);
-        range_strobes.push_back(strobes);
+        range_periods_ns.push_back(period);
         range_periods.push_back(periods);
         range_resets.push_back(fields[4] == "1");
         range_expected.push_back(fields[5] == "1");
@@ -307,7 +308,7 @@ module elmcal_cal_tb;
 
         #1;
         if ({trim, cal, done, slow} !== ResetOutputs)
-            report_failure($sformatf("1 ns after rst_n fell: trim %b cal %b done %b slow %b, expected 100000 0 0 0",
+            report_failure($sformatf("1 ns after rst_n fell: trim %b cal %b done %b slow %b, expected 100000 0 0 1",
                                      trim, cal, done, slow));
         armed = 1'b1;
         holding = 1'b1;
@@ -413,7 +414,8 @@ module elmcal_cal_tb;
     // RANGE CASE
     // Each case starts from where the last one left FCLK. The first period after a change may be
     // of mixed length, so the range is judged after the last period and the synchroniser, and it
-    // may change once in the case (twice with a reset, which clears it).
+    // may change once in the case, not counting the change that a reset makes. A reset starts
+    // three quarters into an FCLK period, so the first edge after its release comes early.
     int last_rise;   // static, because Icarus cannot wait on an automatic variable
 
     task automatic run_range(input int index);
@@ -424,13 +426,17 @@ module elmcal_cal_tb;
         @(posedge clk);
         #25;
         range_active = 1'b0;
-        if (range_resets[index]) pulse_reset(0);
+        if (range_resets[index]) begin
+            @(posedge fclk);
+            #(fclk_period * 3 / 4);
+            pulse_reset(0);
+        end
         slow_changes = 0;
         range_active = 1'b1;
-        fclk_strobes = range_strobes[index];
+        fclk_period = range_periods_ns[index];
 
         last_rise = fclk_rises + range_periods[index];
-        if (range_strobes[index] == 0) #(range_periods[index] * StoppedStrobes * 100);
+        if (range_periods_ns[index] == 0) #(range_periods[index] * StoppedNs);
         else wait (fclk_rises >= last_rise);
         repeat (4) @(posedge clk);
         #1;
