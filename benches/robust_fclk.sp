@@ -40,30 +40,29 @@ cout out 0 20f
 set xtrtol=3
 save xdut.filtered xdut.slow
 tran 10n 130u
-meas tran slow_rise when v(xdut.slow)=0.9 rise=1
-meas tran slow_fall when v(xdut.slow)=0.9 fall=1
+meas tran slow_rise when v(xdut.slow)=0.9 rise=1 td=30.3u
+meas tran slow_fall when v(xdut.slow)=0.9 fall=1 td=80.3u
 let slow_rise_us = (slow_rise - 30.3u)*1e6
 let slow_fall_us = (slow_fall - 80.3u)*1e6
 meas tran final find v(xdut.filtered) at=129.9u
 let final_error_mv = (final - 1.2)*1000
 set final_error_mv = "$&final_error_mv"
 
-* the deepest fall of the filtered pin below its running maximum after the step
-let filtered = v(xdut.filtered)
-let length = length(filtered)
-let k = 0
+* the deepest fall of the filtered pin's mean over 4 us, a whole period of both clocks, below
+* the highest such mean so far, from the step on
+let start = 10.4u
 let dip = 0
 let running = 0
-while k lt length
-  if time[k] gt 10.37u
-    if filtered[k] gt running
-      let running = filtered[k]
-    end
-    if running - filtered[k] gt dip
-      let dip = running - filtered[k]
-    end
+while start lt 126u
+  let stop = start + 4u
+  meas tran level avg v(xdut.filtered) from=$&start to=$&stop
+  if level gt running
+    let running = level
   end
-  let k = k + 1
+  if running - level gt dip
+    let dip = running - level
+  end
+  let start = stop
 end
 let dip_mv = dip*1000
 echo "slow_rise_us = $&slow_rise_us"
