@@ -6,7 +6,7 @@ COSIM := build/elmcal_cal.vvp
 GATES := build/elmcal_cal.spice
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 JOBS ?= 2
-LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds build/gds/elmcal_bias.gds
+LAYOUTS := build/gds/elmcal_preamp.gds build/gds/elmcal_trimdac.gds build/gds/elmcal_latch.gds build/gds/elmcal_bias.gds build/gds/elmcal_scfilt.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists cases blocks-tt histogram datasheet robustness sim flow test unit signoff pending mismatch crossings layout-pictures clean

@@ -26,6 +26,8 @@ xdut vdd vss in out fclk slow elmcal_scfilt
 
 * PREAMP LOAD
 * The preamp passes OUT to its input pair, CAL low, with VREF at the final pin level.
+.include cells/elmcal_bias.spice
+.include cells/elmcal_preamp.spice
 vref vref 0 1.2
 vcal cal 0 0
 vcalb calb 0 {vdd}

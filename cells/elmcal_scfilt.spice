@@ -121,14 +121,4 @@ xc2g2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc2h1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ C2 unit 8 of 8
 xc2h2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* WIRE ESTIMATES
-cwsample1 sample1 VSS 0.3f $ short strap from the switches to the C1 plate
-cwsample2 sample2 VSS 0.3f $ short strap from the switches to the C1 plate
-cwantialias antialias2 VSS 2f $ strap from the anti-alias array to S1
-cwout OUT VSS 2f $ route across the C2 array and on to the CAL mux
-cwphase1 phase1 VSS 0.5f $ route to the switch gates
-cwphase1b phase1_b VSS 0.5f $ route to the switch gates
-cwphase2 phase2 VSS 0.5f $ route to the switch gates
-cwphase2b phase2_b VSS 0.5f $ route to the switch gates
-
 .ends elmcal_scfilt
