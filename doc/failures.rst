@@ -49,10 +49,35 @@ Filter
   At minimum length the error is 0.09 mV or less at every corner and clock.
 * The datasheet's interference sweep (tt, schematic, ``make datasheet``) went below the 2 MHz
   of the alias row. With FCLK at 250 kHz a 100 mVpp square at 250 kHz moved the filtered level
-  by 28.2 mV and one at 500 kHz by 12.2 mV. The RC sections' slow mode (about 1.3 us, 120 kHz)
-  lies too close to FCLK's first harmonics at the slow clock to bring them under 5 mV. Not fixed: a lower corner of
-  the sections or a sampler that averages over the clock period is the way, and the figure
-  stands on the pending list. From 1 MHz up the shift is 3.5 mV or less at both clocks.
+  by 28.2 mV and one at 500 kHz by 12.2 mV, and with FCLK at 1 MHz a square at 1 MHz gave 5.25
+  mV at ff_hot. The RC sections' slow mode (about 1.3 us, 120 kHz) lay too close to FCLK's first
+  harmonics. Sections slow enough for 250 kHz at every clock would slow the filter itself at 1
+  MHz (21.3% corner error at ss_cold for sections 2.3 times slower). C1 is now two 50 fF halves
+  sampled on opposite phases of FCLK, which cancels the odd multiples, and the sections'
+  resistance is four times higher at 250 kHz, where the logic sets SLOW. The worst shift over
+  250 kHz to 16 MHz, both clocks and every corner is then 2.0 mV on the schematic.
+* The first range switches, a standard PMOS of 1.68/0.15 um beside the NMOS, were 62 kohm at 1.0
+  V and ss_cold (a quarter of the section they short), and 4.2 um still gave 42 kohm. A low-Vt
+  PMOS of 1.68/0.35 um gives 9.1 kohm or less over 1.0 to 1.4 V at every corner.
+* The alias bench's phase of three quarters started with a quarter period of the square's low
+  level before its first edge, which left a step on the anti-alias capacitors and read -1.0 mV
+  (250 kHz square, 1 MHz clock, tt). A delay of half a period or more is now the inverted square
+  with half a period less delay, so every phase starts periodic.
+* Below FCLK (250 and 500 kHz on the 1 MHz clock) the alias bench still reads 0.3 to 0.5 mV,
+  a start transient that decays with the filter's own time constant through the series
+  resistance. The figure over-reports, and it stays in.
+* The drawn filter's first layouts gave a DC error of 0.45 and 0.75 mV at tt, against 0.05 mV on
+  the schematic. Runs of the extracted netlist with single couplings removed traced it to the
+  couplings between each half of C1 and its switches' gate nets, where 3 aF of difference
+  between the NMOS and PMOS gates gives 0.1 mV on OUT. The wiring at the switches is balanced to
+  within 2 aF, which gives 0.16 to 0.29 mV over CI's corners.
+* The drawn filter misses two parasitic budgets of the plan. Each half of C1 carries about 4 fF
+  of wiring and neighbours against 2 fF, and OUT about 21 fF before the switch junctions and the
+  preamp gate against 25 fF for all of them. The corner rows hold (2.7% worst extracted against
+  5.9% on the schematic), because the added capacitance on C1 speeds the pole, which takes back
+  the slowing of the anti-alias resistance.
+* A coordinate off Magic's 5 nm grid (66.8425 um) silently lost the via cuts of one wire in the
+  filter's first build. LVS caught the open. Coordinates are kept on the grid.
 
 * The DC error was 1.26 mV at ff_hot with half-size dummies on both sides of both switches.
   The two dummies on the C1 node cancel each other in steady state, so most of the injection

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "#2c5d8f", "ss_cold": "#3a8f5c", "ff_hot": "#b0452c"}
-DRAWN = "preamp, DAC and latch extracted, bias schematic"
+DRAWN = "blocks extracted from their layouts"
 
 
 def figures(run):
@@ -87,7 +87,7 @@ def filter_step(folder, out):
                   label=f"FCLK {clock / 1e6:g} MHz, corner {corner_khz:.2f} kHz")
     axes.set_xlabel("time after the pin step (us)")
     axes.set_ylabel("filter output - 1.1 V (mV)")
-    axes.set_title("Filter step, 1.1 to 1.2 V, schematic, tt", fontsize=9)
+    axes.set_title("Filter step, 1.1 to 1.2 V, filter and preamp extracted, tt", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, out / "filter_step.png")
@@ -110,7 +110,7 @@ def interference(folder, out):
     axes.axhline(5, color="#b03030", linestyle="--", linewidth=1, label="project limit 5 mV")
     axes.set_xlabel("interference frequency (MHz), 100 mVpp square")
     axes.set_ylabel("worst shift of the filtered level (mV)")
-    axes.set_title("Interference on the pin, worst of four phases, schematic, tt", fontsize=9)
+    axes.set_title("Interference on the pin, worst of four phases, filter and preamp extracted, tt", fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
     save(figure, out / "interference.png")

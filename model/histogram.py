@@ -62,7 +62,7 @@ def main():
     axes.set_xlabel("residual offset after calibration (mV)")
     axes.set_ylabel("draws")
     axes.set_title(f"Model, {args.corner}: {args.count} draws, terms from {len(samples)} seeds' "
-                   "block runs\n(preamp, DAC and latch extracted)", fontsize=9)
+                   "block runs\n(every analog block extracted)", fontsize=9)
     axes.text(0.02, 0.95, f"mean {mean:.2f} mV\nsigma {sigma:.2f} mV\nworst {worst:.2f} mV",
               transform=axes.transAxes, fontsize=8, va="top")
     figure.tight_layout()
