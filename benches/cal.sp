@@ -15,9 +15,9 @@ elmcal calibration: pre-trim offset, strobe count, code and residual offset
 .include cells/elmcal.spice
 
 * SIMULATOR SETTINGS
-* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 3, the
-* KLU solver, device bypass and a 10 ns step limit take about 60% off the CPU time. At tt they
-* moved the residual threshold, read in 0.01 mV steps, by 0.04 mV.
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 5, the
+* KLU solver, device bypass and a 10 ns step limit take 60% off the CPU time. At tt they moved
+* the residual threshold, read in 0.01 mV steps, by 0.02 mV.
 .option klu bypass=1
 
 * SUPPLIES AND REFERENCE
@@ -53,7 +53,7 @@ xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_
 cout out 0 20f
 
 .control
-set xtrtol=3
+set xtrtol=5
 save v(vdd) v(out) v(done) v(rst_n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(inp) v(vref)
 tran 10n $&tstop
 

@@ -18,9 +18,9 @@ elmcal decisions at 5 mV past the calibrated threshold, with supply ripple
 .include cells/elmcal.spice
 
 * SIMULATOR SETTINGS
-* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 3, the
-* KLU solver, device bypass and a 10 ns step limit take about 60% off the CPU time. At tt they
-* moved the residual threshold, read in 0.01 mV steps, by 0.04 mV.
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 5, the
+* KLU solver, device bypass and a 10 ns step limit take 60% off the CPU time. At tt they moved
+* the residual threshold, read in 0.01 mV steps, by 0.02 mV.
 .option klu bypass=1
 
 * pattern polarity of strobe k counted from 82, from the golden-angle sequence
@@ -70,7 +70,7 @@ xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_
 cout out 0 20f
 
 .control
-set xtrtol=3
+set xtrtol=5
 save v(vdd) v(out) v(done) v(found) v(hold)
 tran 10n $&tstop
 meas tran supply find v(vdd) at=1n

@@ -10,9 +10,9 @@ elmcal whole IP: calibration, then the pin followed through the filter
 .include cells/elmcal.spice
 
 * SIMULATOR SETTINGS
-* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 3, the
-* KLU solver, device bypass and a 10 ns step limit take about 60% off the CPU time. At tt they
-* moved the residual threshold, read in 0.01 mV steps, by 0.04 mV.
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 5, the
+* KLU solver, device bypass and a 10 ns step limit take 60% off the CPU time. At tt they moved
+* the residual threshold, read in 0.01 mV steps, by 0.02 mV.
 .option klu bypass=1
 
 vdd vdd 0 {vdd}
@@ -35,7 +35,7 @@ cout out 0 20f
 .ic v(xdut.filtered)={vcm}
 
 .control
-set xtrtol=3
+set xtrtol=5
 save v(vdd) v(out) v(done)
 tran 10n 36u
 meas tran supply find v(vdd) at=1n

@@ -9,9 +9,9 @@ elmcal calibration of the transistors, at one corner and seed
 .include cells/elmcal.spice
 
 * SIMULATOR SETTINGS
-* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 3, the
-* KLU solver, device bypass and a 10 ns step limit take about 60% off the CPU time. At tt they
-* moved the residual threshold, read in 0.01 mV steps, by 0.04 mV.
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit. trtol 5, the
+* KLU solver, device bypass and a 10 ns step limit take 60% off the CPU time. At tt they moved
+* the residual threshold, read in 0.01 mV steps, by 0.02 mV.
 .option klu bypass=1
 
 * SUPPLIES, REFERENCE AND CLOCKS
@@ -40,7 +40,7 @@ rrst rst_src rst_n 1k
 xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_logic
 
 .control
-set xtrtol=3
+set xtrtol=5
 save v(vdd) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 tran 10n 6.9u
 meas tran supply find v(vdd) at=1n

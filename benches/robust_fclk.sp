@@ -37,7 +37,7 @@ cout out 0 20f
 + v(xdut.xfilter.antialias1)=1.1 v(xdut.xfilter.antialias2)=1.1
 
 .control
-set xtrtol=3
+set xtrtol=5
 save xdut.filtered xdut.slow
 tran 10n 130u
 meas tran slow_rise when v(xdut.slow)=0.9 rise=1 td=30.3u

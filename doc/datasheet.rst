@@ -11,16 +11,21 @@ Block diagram
 
 ::
 
-              elmcal_scfilt                       elmcal_preamp                 elmcal_latch
-    PIN ─► RC ─ RC ─► S1 ─┬─ S2 ─┬─► CAL mux ─► NMOS pair, poly loads ─┬─► input stage ─► StrongARM ─► SR ─► OUT
-                         C1     C2      ▲ VREF         ▲ tail           │                    ▲ STROBE
-    FCLK ─► non-overlapping phases      │              │  elmcal_trimdac ┘ ◄─ TRIM[5:0], CAL │
-                                        │   elmcal_bias ─ IPRE, IDAC                        │
-    RST_N ─► elmcal_cal (clocked by the falling STROBE edge) ◄── OUT ───────────────────────┘
-             └─► TRIM[5:0], CAL, DONE
+              elmcal_scfilt                            elmcal_preamp                 elmcal_latch
+    PIN ─► RC ─ RC ─┬► S1a ─ C1a ─ S2a ─┬─► CAL mux ─► NMOS pair, poly loads ─┬─► input stage ─► StrongARM ─► SR ─► OUT
+       (SLOW range) └► S1b ─ C1b ─ S2b ─┴ C2    ▲ VREF         ▲ tail           │                    ▲ STROBE
+    FCLK ─► non-overlapping phases               │              │  elmcal_trimdac ┘ ◄─ TRIM[5:0], CAL │
+                                                 │   elmcal_bias ─ IPRE, IDAC                        │
+    RST_N, FCLK ─► elmcal_cal (clocked by the falling STROBE edge) ◄── OUT ──────────────────────────┘
+                   └─► TRIM[5:0], CAL, DONE, SLOW
 
-* The filter is a 100 fF capacitor C1 clocked into 800 fF (C2), a sampled pole at z = 8/9. Two
-  RC sections ahead of the sampler keep interference at a harmonic of FCLK from landing at DC.
+* The filter clocks 100 fF (C1) into 800 fF (C2). C1 is two 50 fF halves, one sampling the pin
+  on each phase of FCLK and sharing into C2 on the other, which gives a sampled pole of
+  (16/17)^2 = 0.886 a clock, against 8/9 for one share of 100 fF. The two samples lie half a
+  clock apart, so interference at an odd multiple of FCLK cancels. Two RC sections ahead of the
+  sampler attenuate the even multiples. Their resistance is four times higher at 250 kHz than
+  at 1 MHz, so that their corner follows the filter's (poles near 134 and 920 kHz at 1 MHz, 34
+  and 235 kHz at 250 kHz).
 * The preamp is an NMOS pair in moderate inversion with poly loads, gain 8. During calibration
   its CAL mux puts VREF on both gates.
 * The trim DAC steers 63 unit currents and a half unit between the preamp outputs. One code
@@ -32,6 +37,11 @@ Block diagram
   with CAL high, then raises DONE. The search ends on the last code judged high, and the half
   unit moves the threshold half a step back when CAL falls, so the residual lies within half a
   step of zero.
+* The logic also counts strobes between rising edges of FCLK, through a two-flop synchroniser,
+  and sets the filter's range (SLOW): slow from 24 strobes a period (40 at 250 kHz), fast up to
+  16 (10 at 1 MHz), held in between. Reset gives the slow range. This count runs on after DONE,
+  so the range follows a change of FCLK, and it is the only part of the logic that switches
+  after calibration.
 
 Pins
 ----
@@ -63,13 +73,20 @@ VREF source impedance          1 kohm or less   as simulated; VREF feeds the pre
 PIN source impedance           10 kohm          as simulated
 Temperature                    -40 to 105 C
 STROBE                         10 MHz, 50%      1 ns edges; calibration and decisions use the rising edge
-FCLK                           1 MHz or 250 kHz may change while running (see Robustness)
+FCLK                           1 MHz or 250 kHz 50% duty, may change while STROBE runs (see Robustness)
 RST_N release                  10 us or more    after VDD is within range
 ============================== ================ =====================================================
 
 The filter's corner follows FCLK: 18.75 kHz at 1 MHz and 4.69 kHz at 250 kHz. OUT is valid
 from 5 ns after a rising STROBE edge until the next one. DONE rises 54 strobes after RST_N is
 released, and OUT is meaningful from then on.
+
+The filter's range follows FCLK two to three FCLK periods after a change, counted in strobes, so
+it holds while STROBE is stopped. At 1 MHz the filter stays in its slow range for up to 2 us after
+RST_N is released. Other FCLK rates are not supported. In the slow range at 500 kHz the corner
+is 12% off at tt, and interference at twice FCLK moved the filtered level by 5 to 7 mV at 125 and
+550 kHz (ff_hot, schematic). The cancellation of the odd multiples relies on the duty cycle: at
+45% they moved it by 1.0 mV at ff_hot (schematic), against 0.1 mV at 50%.
 
 Electrical characteristics
 --------------------------
@@ -90,24 +107,22 @@ Curves
 ------
 
 Each curve is drawn by ``doc/figures.py`` or ``model/histogram.py`` from runs that
-``make datasheet`` and ``make histogram`` make outside CI. The datasheet's runs were made on
-the sources of the commit named in the table's note, the histograms on the sources of commit
-3521755, whose model, histogram script and block bench differ from that commit's only by the
-ripple term, which the residual does not use.
+``make datasheet`` and ``make histogram`` made outside CI on the sources of the commit named in
+the table's note.
 
 .. figure:: figures/filter_step.png
 
-   Filter step response from 1.1 to 1.2 V at both clocks, schematic, tt
-   (``signoff sim signoff/elmcal.toml filter --corner tt --at fclk=1e6,2.5e5``).
+   Filter step response from 1.1 to 1.2 V at both clocks, filter and preamp extracted, tt
+   (``signoff sim signoff/elmcal.toml filter --corner tt --at fclk=1e6,2.5e5``): corner 18.59 kHz
+   at 1 MHz and 4.66 kHz at 250 kHz.
 
 .. figure:: figures/interference.png
 
    Shift of the mean filtered level under a 100 mVpp square on the pin, worst of four phases
-   against FCLK, schematic, tt (``signoff sim signoff/elmcal.toml alias --corner tt
-   --at fclk=1e6,2.5e5 --at finterference=0.25e6,...,30e6``). With FCLK at 250 kHz,
-   interference at 250 kHz and 500 kHz is not rejected (28.2 mV and 12.2 mV): the anti-alias
-   sections are too slow for the first harmonics of the slow clock, and this stands open. From
-   1 MHz up the shift is 3.5 mV or less at both clocks.
+   against FCLK, filter and preamp extracted, tt (``signoff sim signoff/elmcal.toml alias
+   --corner tt --at fclk=1e6,2.5e5 --at finterference=0.25e6,...,32e6``). Every point is a
+   multiple of 250 kHz, and of 1 MHz from 1 MHz up. The worst is 1.36 mV, at 500 kHz on the
+   250 kHz clock. The odd multiples of FCLK cancel in the two halves of C1.
 
 .. figure:: figures/trim_transfer.png
 
@@ -117,15 +132,15 @@ ripple term, which the residual does not use.
 .. figure:: figures/residual_histogram_tt.png
 
    Residual offset after calibration, model, tt. The model's terms are drawn from their spread
-   over the block runs of 30 seeds (``make histogram``).
+   over the block runs of 30 seeds, extracted (``make histogram``): worst 0.68 mV of 1000 draws.
 
 .. figure:: figures/residual_histogram_ss_cold.png
 
-   The same at ss_cold.
+   The same at ss_cold: worst 0.63 mV.
 
 .. figure:: figures/residual_histogram_ff_hot.png
 
-   The same at ff_hot.
+   The same at ff_hot: worst 0.76 mV.
 
 .. figure:: figures/delay_overdrive.png
 
@@ -161,8 +176,15 @@ These cases go beyond the specification's rows. Each is a bench in ``benches/`` 
 Layout
 ------
 
-The preamp, the trim DAC and the latch are drawn by Magic scripts in ``layout/``. The bias and
-the filter are not drawn yet.
+All five analog blocks are drawn by Magic scripts in ``layout/``, and every row of the whole IP
+is simulated on their extracted layouts. The logic is not drawn with them yet. It goes through
+the stock OpenROAD flow on its own (``make flow``).
+
+.. figure:: figures/elmcal_scfilt.png
+
+   Filter: 3 x 3 array of 100 fF positions, each two 50 fF units, with the two halves of C1 in
+   the middle and C2 around them, the anti-alias capacitors on the left, the resistor snakes on
+   top, and the switches, range switches and phase generator between them.
 
 .. figure:: figures/elmcal_preamp.png
 
@@ -170,8 +192,38 @@ the filter are not drawn yet.
 
 .. figure:: figures/elmcal_trimdac.png
 
-   Trim DAC: common-centroid array of unit sources with a dummy ring.
+   Trim DAC: common-centroid array of unit sources, each two 0.5/20 um devices in series, with a
+   dummy ring.
 
 .. figure:: figures/elmcal_latch.png
 
    Latch: mirrored StrongARM with its input stage, SR latch and buffers.
+
+.. figure:: figures/elmcal_bias.png
+
+   Bias: NMOS core and PMOS mirror units interdigitated with dummies at both ends, the
+   degeneration strips, the start-up leg together on the right and the MIM filter capacitor.
+
+Filter area
+-----------
+
+The filter replaces a 20 kHz RC, and its capacitors and resistors take somewhat more area than
+such an RC. Their sum is the drawn area of the devices in ``cells/elmcal_scfilt.spice``. The plain
+RC is sized for least area in the same kit: with res_high_po at 0.35 um (about 1 kohm a micron)
+and MIM at 2 fF/um2, a time constant of 1/(2 pi 20 kHz) = 7.96 us takes least area where the
+resistor and the capacitor take the same, which gives 3.36 Mohm and 2.37 pF. That RC would drift
+with the absolute resistance and capacitance, where the filter's corner is set by a ratio of
+capacitors and the clock.
+
+=========================== ============ ============ ============
+Filter                      MIM (um2)    poly (um2)   sum (um2)
+=========================== ============ ============ ============
+elmcal_scfilt               2395         622          3017
+  anti-alias sections       1971         622
+  C1 and C2                 423
+previous fixed sections     3388         115          3503
+plain 20 kHz RC             1174         1180         2354
+=========================== ============ ============ ============
+
+The drawn filter, with its switches, range switches and phase generator, is 100.0 by 66.75 um
+(6675 um2, signoff's ``elmcal_scfilt.area_um2``).

@@ -5,8 +5,8 @@
 The rows are those of the configuration and the file it includes; the limit, the worst figure,
 where it stands and the range over the runs come from signoff's table of the run
 (spec/table.md) and its verdict from report.json. What each row's bench held (model,
-schematic or extracted) is written here, since signoff calls every row with an undrawn block
-"on the schematic". A row missing from the table, or a line that does not read, stops the
+schematic or extracted) is written here, since signoff calls every row "on the schematic" whose
+bench holds a cell with no layout, the kit's own standard cells included. A row missing from the table, or a line that does not read, stops the
 script.
 """
 
@@ -18,12 +18,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "elmcal.toml"
 
-CAL = ("preamp, DAC and latch extracted; bias and filter schematic; logic co-simulated in "
-       "Icarus")
-NOISE = "preamp, DAC and latch extracted; bias and filter schematic"
-GATES = "preamp, DAC and latch extracted; bias, filter and the logic's kit cells schematic"
-FILTER = "filter schematic, preamp extracted"
-DRAWN = "preamp, DAC and latch extracted, bias schematic"
+CAL = ("every analog block extracted; logic co-simulated in Icarus, its output buffers the kit's "
+       "cells")
+NOISE = "every analog block extracted"
+GATES = "every analog block extracted; the logic's kit cells from the kit's netlist"
+FILTER = "filter and preamp extracted"
+DRAWN = "preamp, DAC, latch and bias extracted"
 
 # Where for the rows whose runs simulate no corner, in place of signoff's nominal tt
 NO_CORNER = {
@@ -39,13 +39,13 @@ ROWS = {
     "residual_offset": ("Residual offset after calibration", "6 seeds a corner", CAL),
     "pretrim_offset": ("Offset before calibration", "6 seeds a corner, reported", CAL),
     "cal_strobes": ("Strobes from reset release to DONE", "every corner", CAL),
-    "decision_errors": ("Wrong decisions in 200 strobes at 5 mV", "VCM 1.0 and 1.4 V, with and "
-                        "without 100 mVpp 3.3 MHz ripple", CAL),
+    "decision_errors": ("Wrong decisions at 5 mV", "100 strobes without ripple, 200 with 100 mVpp "
+                        "3.3 MHz ripple, VCM 1.0 and 1.4 V", CAL),
     "strobe_delay": ("STROBE to OUT delay", "10 mV overdrive, VCM 1.0 V, ss_cold", DRAWN),
     "filter_corner": ("Filter corner, error against design", "FCLK 1 MHz and 250 kHz", FILTER),
     "filter_dc_error": ("Filter DC error", "1.2 V, both clocks", FILTER),
-    "alias_shift": ("Filtered level shift under interference", "100 mVpp square at 2, 5 and "
-                    "16 MHz, both clocks (project row)", FILTER),
+    "alias_shift": ("Filtered level shift under interference", "100 mVpp square at 0.25, 0.5, "
+                    "1, 2, 5 and 16 MHz, both clocks (project row)", FILTER),
     "trim_span_typical": ("Trim half-range", "tt", DRAWN),
     "trim_span_min": ("Trim reach, shorter side", "every corner", DRAWN),
     "trim_span_max": ("Trim reach, longer side", "every corner", DRAWN),
@@ -53,7 +53,7 @@ ROWS = {
                        GATES),
     "function_typical": ("Whole IP, wrong decisions (typical row)", "tt", CAL),
     "function_corners": ("Whole IP, wrong decisions (corners row)", "every corner", CAL),
-    "bias_startup": ("Bias settling within 2%", "supply on, 1 us and 1 ms ramps", "schematic"),
+    "bias_startup": ("Bias settling within 2%", "supply on, 1 us and 1 ms ramps", "extracted"),
     "model_code": ("Model's trim code against the transistors'", "6 seeds a corner",
                    "model from block runs; " + CAL),
     "logic_bench": ("Logic bench failures", "the model's cases", "RTL"),

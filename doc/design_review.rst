@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification, the
 locked rows and the plan. Each finding below was worked through with a concrete failing case
-and the plan was changed. A later review of the benches added D1, and a review of the first
-cut added V1 and V2. The last column names the test or run that covers each finding, or says
-that none does yet.
+and the plan was changed. A later review of the benches added D1, a review of the first cut V1
+and V2, a review of the landed design X1 to X3, and a review of the plan beyond the
+specification Y1 to Y5, of which Y2 and Y5 are closed here. The filter's repair had a review of
+its own (Z1 to Z3). The last column names the test or run that covers each finding, or says that
+none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -36,10 +38,10 @@ that none does yet.
      - DAC unit sigma 2% or less, residual budgeted at 3 sigma (1.6 mV at 105 C).
      - The DAC alone with 30 seeds at each corner, outside CI (``doc/crossings.rst``): unit
        sigma 1.05% at tt, 1.16% at ss_cold and 0.95% at ff_hot, with every unit two 0.5/20 um
-       devices in series. The project's row dac_midscale_dnl holds the tt figure in CI. The
-       model's histogram (``make histogram``, 1000 draws from the block terms of 30 seeds at
-       each corner, outside CI, drawn with the earlier single-device units): worst residual
-       0.65 mV at tt, 0.57 mV at ss_cold, 0.88 mV at ff_hot.
+       devices in series. The project's row dac_midscale_dnl holds the DNL at every corner in the
+       trim DAC's own configuration. The model's histogram (``make histogram``, 1000 draws from
+       the block terms of 30 seeds at each corner, outside CI): worst residual 0.68 mV at tt,
+       0.63 mV at ss_cold, 0.76 mV at ff_hot.
    * - R3
      - A preamp gain of 15 drops 0.75 V in each load. At 105 C, 1.62 V and VREF 1.4 V the
        pair's drain falls below its source and the decisions go wrong.
@@ -198,3 +200,147 @@ decision under ripple at 1.0 and 1.4 V common mode, and the stage's offset (0.6 
 the preamp input). The reviewer's noise estimate is 372 uVrms at tt, over the 300 uVrms stretch
 target; the noise bench is still to be built.
 
+
+Review of the landed design
+---------------------------
+
+A reading review of every block, bench, layout plan and planted fault of the design with the
+preamp, DAC and latch drawn, with about thirty runs beyond CI's, found the three faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Interference at the first harmonics of FCLK still aliased. With FCLK at 250 kHz a 100 mVpp
+       square at 250 kHz moved the filtered level by 28.2 mV at tt and 33.4 mV at ff_hot, and one
+       at 500 kHz by 12.2 mV. With FCLK at 1 MHz a square at 1 MHz gave 5.25 mV at ff_hot. The
+       anti-alias poles (about 120 and 850 kHz) sat above 250 kHz.
+     - high
+     - C1 is split into two halves sampled on opposite phases of FCLK, which cancels the odd
+       multiples, and the anti-alias resistance is four times higher at 250 kHz (Y2 below).
+     - alias_shift in CI with 250 kHz, 500 kHz and 1 MHz added to its list, at both clocks and
+       every corner, with the filter extracted: ALIAS_WORST. filter_corner and filter_dc_error in
+       CI.
+   * - X2
+     - Two comments disagreed with the circuit. The DAC's steering switches were said to be in
+       triode, but they sit in saturation at every corner (VDS 0.15 to 0.57 V against VDSAT 0.05
+       to 0.12 V at code 32), so each steering node follows its switch's gate, the path of the
+       supply kick in R10. The latch's two stage capacitors are the same 5 x 5 um MIM and were
+       given as 54 and 50 fF.
+     - low
+     - Comments corrected. The kit's model gives 53 fF for each capacitor at tt.
+     - Read against the netlists.
+   * - X3
+     - The model bench failed in a checkout whose path has a capital letter. It wrote the Icarus
+       image's absolute path into the ``d_cosim`` card, ngspice lowered its case, and the run
+       gave "Unable to open input file", no DONE and "measure tdone out of interval".
+     - medium
+     - The model bench copies the image into its run folder under a lower-case name and names it
+       relative to the folder, as signoff does for the decks.
+     - ``tests/test_model_bench.py``: the logic in ``d_cosim`` under a folder named Mixed_Case
+       reaches DONE through the copied image, and the same deck with the absolute path fails
+       to open it.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+One reviewer worked cases through the plan for the filter's repair, hysteresis, power-down and
+CI's cost. Y2 and Y5 concern this change. Y1, Y3 and Y4 concern hysteresis and power-down,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y2
+     - A fixed anti-alias stage cannot meet FCLK's first harmonics and the corner together. The
+       sections passed 0.42, 0.21 and 0.08 of a 100 mVpp square's fundamental at 250 kHz, 500
+       kHz and 1 MHz. Sections 2.3 times slower in poly gave a corner error of 21.3% at ss_cold
+       and 1 MHz, and in MIM the same would need 13.6 pF. Sampling on both FCLK edges cancels
+       only the odd multiples.
+     - high
+     - Transmission gates short three quarters of each section's resistor at 1 MHz, so the
+       sections' poles sit near 134 and 920 kHz at 1 MHz and near 34 and 235 kHz at 250 kHz.
+       The logic sets the range (SLOW) from its count of strobes between FCLK edges. C1 is two
+       50 fF halves sampled on opposite phases, so the sections need only attenuate the even
+       multiples. The sections hold 4 pF of MIM in place of 6 pF.
+     - alias_shift and filter_corner at both clocks and every corner in CI. The logic bench's
+       range cases (logic_bench). ``robust_fclk`` outside CI, the whole IP with FCLK switched
+       while running: SLOW followed 2.9 us after the change to 250 kHz and 1.2 us after the
+       change back, and the filtered level rose without a dip.
+   * - Y5
+     - The cost goal failed its own reason. 100 CPU-minutes on a machine three times slower with
+       2 cores is 150 minutes against CI's 120-minute cut.
+     - medium
+     - A goal of 80 CPU-minutes, with every cut costed in numbers and every tolerance changed
+       for speed shown at tt to move no row's figure by more than a tenth of its margin.
+     - ``.ci/run`` prints its CPU and wall time. The README's cost table and its list of cuts.
+       CI_COST
+
+Review of the filter's range and split sampler
+----------------------------------------------
+
+The filter's new stages and the logic's range detection went to one more reviewer, who had no
+part in them and had the specification, the architecture and the changed netlist and RTL. The
+reviewer simulated the schematic at tt, ss_cold and ff_hot and at crossing corners, with
+throw-away decks for an FCLK of other duty cycles and rates, a range held through reset, a range
+that toggles, and the range switch's resistance over the input range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - The logic cleared SLOW on reset, so at 250 kHz the filter ran in its fast range through
+       the whole reset and for 2.3 to 5.8 us after the release. There a 500 kHz square moved C2
+       by 13.7 mV at tt and 18.1 mV at ff_hot, and the error decayed with the filter's time
+       constant after DONE. With RST_N held 150 us, the filtered level at DONE sat 7.2 mV below
+       VREF at ff_hot with the pin 10 mV above it, and stayed below VREF for 18.7 us.
+     - medium
+     - Reset gives the slow range and a saturated count, so the range stays slow until a short
+       FCLK period has been measured. At 1 MHz the filter is slow during reset and for up to
+       2 us after the release.
+     - logic_bench: SLOW high 1 ns after every reset and throughout it, and the cases
+       range_reset_slow and range_reset_fast, whose resets end early in an FCLK period. The
+       filter's slow range is the one alias_shift runs at 250 kHz.
+   * - Z2
+     - SLOW chattered for FCLK periods between 19 and 20 strobes (500 to 526 kHz), where the
+       count alternates. At 513 kHz SLOW changed every FCLK period, and the charge of each change
+       gave a DC error of 0.54 mV at ff_hot against 0.09 mV with SLOW held.
+     - low
+     - The range has hysteresis: slow from 24 strobes a period, fast from 16, held in between.
+     - logic_bench: range_19p5_strobes (counts of 19 and 20 in turn, no change), and the cases
+       at 16, 17, 23 and 24 strobes.
+   * - Z3
+     - Two ranges cover the two clocks of the datasheet and no more. In the slow range at 500 kHz
+       the corner error is 12.4% at tt and 18.1% at ss, 105 C, 1.62 V. Interference at twice
+       FCLK gives 5.05 mV at 550 kHz in the fast range and 6.61 mV at 125 kHz in the slow range,
+       both at ff_hot. No requirement fails.
+     - low
+     - None in the circuit. The datasheet supports FCLK at 1 MHz and 250 kHz only, and says so.
+     - The datasheet's operating conditions.
+
+Held in the reviewer's runs: the sections' poles recomputed (130 and 910 kHz, 34 and 234 kHz,
+with the pin's 10 kohm), the attenuation at twice FCLK (1.8 mV predicted at 500 kHz on the slow
+range, 1.5 mV simulated at tt), interference at 750 kHz and 1.5 MHz on 250 kHz and at 3 and 4
+MHz on 1 MHz (0.40 mV or less at tt), an FCLK duty of 45% (1.04 mV or less at the odd multiples,
+2.28 mV at the even ones, ff_hot), twice FCLK at the crossing corners (2.46 mV worst), the DC error
+in the slow range at 105 C (0.021 mV or less), SLOW changing while the filter settles (a dip of
+0.0006 mV), the range switch from 1.0 to 1.4 V at every corner (9.3 kohm or less, 34.7 Mohm or
+more when off) and the logic's count with FCLK stopped and resumed.

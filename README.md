@@ -9,23 +9,28 @@ majority votes, so no firmware is involved. The residual input offset is within 
 
 ```
           elmcal_scfilt                                  elmcal_preamp                  elmcal_latch
-PIN ─► RC ─ RC ─► S1 ─┬─ S2 ─┬─ filtered ─► CAL mux ─► NMOS pair ─ res_high_po ─ OUTP/OUTN ─► input stage ─► StrongARM ─► SR ─► OUT
-                      C1     C2            ▲ VREF        │ tail         ▲                                      ▲ STROBE
-FCLK ─► phases                             │             │              │ elmcal_trimdac                       │
-                                           │   elmcal_bias ─ IPRE ──────┴──────────────────── IPRE ───┘        │
-                                           │             └─ IDAC ─► ◄── TRIM[5:0], CAL                         │
-RST_N ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ───────────────────────────────────────────────┘
-         └─► TRIM[5:0], CAL, DONE
+PIN ─► RC ─ RC ─┬► S1a ─ C1a ─ S2a ─┬─ filtered ─► CAL mux ─► NMOS pair ─ res_high_po ─ OUT P/N ─► input stage ─► StrongARM ─► SR ─► OUT
+   (SLOW range) └► S1b ─ C1b ─ S2b ─┴─ C2       ▲ VREF        │ tail         ▲                                      ▲ STROBE
+FCLK ─► phases                                   │             │              │ elmcal_trimdac                       │
+                                                 │   elmcal_bias ─ IPRE ──────┴──────────────────── IPRE ───┘        │
+                                                 │             └─ IDAC ─► ◄── TRIM[5:0], CAL                         │
+RST_N, FCLK ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ───────────────────────────────────────────────┘
+               └─► TRIM[5:0], CAL, DONE, SLOW
 ```
 
-The filter's two RC sections keep interference at a harmonic of FCLK from being sampled at one
-phase and landing at DC. The latch's input stage keeps the StrongARM's kick off the preamp
-outputs, where the DAC's steering nodes would turn it into an offset that calibration cannot
-see. The preamp, the trim DAC and the latch are drawn by Magic scripts in `layout/`.
+The filter samples the pin into two halves of C1, one on each phase of FCLK, and shares each
+into C2 on the other phase. The two samples lie half a clock apart, so interference at an odd
+multiple of FCLK cancels. Two RC sections ahead of the sampler attenuate the even multiples, and
+their resistance is four times higher when FCLK runs at 250 kHz, so that their corner follows the
+filter's. The logic picks that range (SLOW) from its count of strobes between FCLK edges. The
+latch's input stage keeps the StrongARM's kick off the preamp outputs, where the DAC's steering
+nodes would turn it into an offset that calibration cannot see. All five analog blocks are drawn
+by Magic scripts in `layout/`. The scripts of the bias and the filter take their drawing
+procedures from `layout/draw.tcl`.
 
-| Preamp | Trim DAC | Latch |
-|---|---|---|
-| ![preamp](doc/figures/elmcal_preamp.png) | ![trim DAC](doc/figures/elmcal_trimdac.png) | ![latch](doc/figures/elmcal_latch.png) |
+| Filter | Preamp | Trim DAC | Latch | Bias |
+|---|---|---|---|---|
+| ![filter](doc/figures/elmcal_scfilt.png) | ![preamp](doc/figures/elmcal_preamp.png) | ![trim DAC](doc/figures/elmcal_trimdac.png) | ![latch](doc/figures/elmcal_latch.png) | ![bias](doc/figures/elmcal_bias.png) |
 
 The pictures are rendered from the built GDS by `layout/render.py` (`make layout-pictures`).
 
@@ -95,6 +100,7 @@ What is still open stands in `signoff/pending`, and CI prints that list.
 | `make cases` | rewrites the logic bench's cases from the model (`make blocks-tt` first refreshes the model's typical block terms they come from) |
 | `make netlists` | refreshes the committed DAC netlist after its generator changes |
 | `make layout-pictures` | renders the committed layout pictures from the built GDS |
+| `make cost` | runs each bench of CI at tt, one after another, and prints its runs there and their CPU seconds, for the cost table below (outside CI) |
 
 `JOBS` sets the cores of the targets outside CI (2 by default). The results of `make mismatch`
 and `make crossings`, with the commands, are in `doc/crossings.rst`, and those of `make
@@ -129,7 +135,7 @@ list.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, the core and top levels (`elmcal_gates.spice` holds the top with the logic in kit cells), and the DAC generator |
-| `layout/` | one Magic script a drawn block, and the picture renderer |
+| `layout/` | one Magic script a block, the drawing procedures that two of them share, and the picture renderer |
 | `rtl/` | the calibration state machine and its co-simulation wrapper |
 | `synth/` | the Yosys script that maps the logic to kit cells, and the step that writes it as a SPICE subcircuit |
 | `flow/` | the logic's configuration and constraints for the stock OpenROAD flow, the script that runs it and the slack report |
@@ -137,5 +143,5 @@ list.
 | `benches/` | ngspice testbenches, the filter's pole fit and the alias measurement |
 | `signoff/` | the sign-off configurations (the whole IP and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the runs outside CI |
-| `tests/` | unit tests of the measurements and of the netlist step, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests of the measurements, of the netlist step and of the model bench's image copy, their inputs in `tests/cases/`, the logic's testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and the script of its curves, the design review table, the design failures, the crossings and mismatch record, and the figures |
