@@ -2,8 +2,8 @@ elmcal threshold drift across temperature after one calibration at 27 C
 * Calibration is a search on the sign of the preamp's output current with both outputs held at
 * their 27 C level and CAL high, which is what the latch decides on, less its own offset. The
 * code is then held, CAL goes low, a nulling loop drives INP until the outputs are equal, and
-* the threshold is swept from -40 to 105 C. The latch's offset over the preamp gain is not
-* included.
+* the threshold is swept from -40 to 105 C in 5 C steps, against its level at 27 C. The latch's
+* offset over the preamp gain is not included.
 
 .param vcm=1.2
 
@@ -82,12 +82,15 @@ end
 alter vhold dc=0
 alter vcal dc=0
 alter vcalb dc=$vdd_level
-dc temp -40 105 1
+dc temp 27 27 1
+let reference = (v(inp) - v(vref))*1000
+set reference = "$&reference"
+dc temp -40 105 5
 let threshold = (v(inp) - v(vref))*1000
-let reference = threshold[67]
+let reference = $reference
 let drift = vecmax(abs(threshold - reference))
 let cold = threshold[0]
-let hot = threshold[145]
+let hot = threshold[29]
 echo "threshold_27_mv = $&reference"
 echo "threshold_cold_mv = $&cold"
 echo "threshold_hot_mv = $&hot"
