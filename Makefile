@@ -105,7 +105,7 @@ crossings: all
 	$(call crossing,trim,trim --corner $(CROSSING_CORNERS))
 	$(call crossing,latch,latch --corner $(CROSSING_CORNERS))
 	$(call crossing,delay,delay --corner $(CROSSING_CORNERS))
-	$(call crossing,alias,alias --corner $(CROSSING_CORNERS) --at fclk=1e6$(comma)2.5e5 --at finterference=2e6)
+	$(call crossing,alias,alias --corner $(CROSSING_CORNERS) --at fclk=1e6$(comma)2.5e5 --at finterference=5e5$(comma)2e6)
 	$(call crossing,decide_vref_high,decide --corner $(HOT_LOW_SUPPLY) --at vcm=1.4 --at ripple=0$(comma)0.1)
 	$(call crossing,trim_vref_high,trim --corner $(HOT_LOW_SUPPLY) --at vcm=1.4)
 	$(call crossing,decide_seeds,decide --corner tt$(comma)ss_cold$(comma)ff_hot --samples 6 --at vcm=1.0$(comma)1.4 --at ripple=0.1)

@@ -6,10 +6,14 @@ CI runs every row at tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high) a
 specification's ranges allow, and to more mismatch seeds than CI's six. They are make targets
 and are not part of CI. ``make crossings`` runs them from ``crossings/elmcal_crossings.toml``,
 which adds the corners below to the project's configuration, and ``make mismatch`` runs the
-calibration on 12 seeds at each CI corner. Every run is the design as committed with the
-preamp, the trim DAC and the latch extracted from their layouts. The bias, the filter and the
-logic's kit cells are simulated from their schematics, so signoff's tables call each row "met
-on the schematic".
+calibration on 12 seeds at each CI corner. The start-up, filter and interference runs were
+repeated on commit 443c293, with every analog block extracted, after the filter's repair and the
+drawing of the filter and the bias. The DAC's and the trim span's runs were repeated when the
+DAC's units became series pairs, with the preamp, the DAC and the latch extracted and the bias
+from its schematic. The other runs stand from the design before those changes, with the
+preamp, the DAC's single-device units and the latch extracted, and the bias and the filter
+from their schematics. The logic's kit cells count as schematics, so signoff's tables call a
+row with them "met on the schematic".
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -57,14 +61,15 @@ for ``--corner ss_hot_1v62_high,ff_hot_1v62_low,ss_cold_low,ff_cold_low,ff_hot_h
 Block benches at the crossing corners
 -------------------------------------
 
-* ``startup CROSSING --at tramp=0,1e-6``, the bias: settles in 1.07 us or less (ss_hot_1v62_high,
-  tramp 0) against 10 us. IPRE runs from 0.97 uA (ff_cold_low) to 1.39 uA (ff_hot_1v62_low).
-* ``filter CROSSING --at fclk=1e6,2.5e5``, the filter loaded by the preamp: corner error 9.7% or
-  less (ff_hot_high, 1 MHz) against 15%, DC error 0.079 mV or less (ff_cold_low, 1 MHz) against
+* ``startup CROSSING --at tramp=0,1e-6``, the bias: settles in 0.93 us or less (ss_hot_1v62_high,
+  tramp 0) against 10 us, and against the 1 us of the bias's own row. IPRE runs from 0.97 uA
+  (ff_cold_low) to 1.39 uA (ff_hot_1v62_low).
+* ``filter CROSSING --at fclk=1e6,2.5e5``, the filter loaded by the preamp: corner error 4.2% or
+  less (ff_hot_high, 1 MHz) against 15%, DC error 0.24 mV or less (ff_cold_low, 1 MHz) against
   1 mV.
-* ``alias CROSSING --at fclk=1e6,2.5e5 --at finterference=2e6``, the filter under a 100 mVpp
-  square at 2 MHz, the worst frequency in CI: 2.12 mV or less (ss_cold_low, 250 kHz) against the
-  project's 5 mV.
+* ``alias CROSSING --at fclk=1e6,2.5e5 --at finterference=5e5,2e6``, the filter under a 100 mVpp
+  square at twice each clock, the worst frequencies in CI: 2.26 mV or less (ss_cold_low, 500 kHz
+  on 250 kHz) against the project's 5 mV.
 * ``preamp CROSSING``, the preamp's gain: 7.20 (ss_cold_low) to 8.39 (ff_hot_high) against the
   budget of 7 to 9. The first run, with 64 kohm loads, gave 6.94 at ss_cold_low. The loads grew
   by 4% (strips of 34.6 um in place of 33.25 um), and the preamp's own row in

@@ -95,11 +95,10 @@ The limits are the specification's. Figures are the worst over the corners tt (1
 ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed
 mismatch seeds where the row asks for them, except where a row names its corner. They come
 from the CI run (``signoff run``) named below the table, and the table is written from that
-run by ``doc/datasheet_table.py``. The Source column says what each row's bench held: the
-preamp, the trim DAC and the latch extracted from their layouts, the bias and the filter from
-their schematics (they are not drawn yet), and the logic co-simulated in Icarus or, in the
-supply bench, as the kit's cells at transistor level. The model's row compares the model,
-built on block runs, with the transistors' calibration.
+run by ``doc/datasheet_table.py``. The Source column says what each row's bench held. Every
+analog block was extracted from its layout. The logic was co-simulated in Icarus or, in the
+supply bench, simulated as the kit's cells at transistor level. The model's row compares the
+model, built on block runs, with the transistors' calibration.
 
 .. include:: datasheet_table.rst
 
@@ -107,8 +106,10 @@ Curves
 ------
 
 Each curve is drawn by ``doc/figures.py`` or ``model/histogram.py`` from runs that
-``make datasheet`` and ``make histogram`` made outside CI on the sources of the commit named in
-the table's note.
+``make datasheet`` and ``make histogram`` made outside CI on the circuits and benches of commit
+f07c815, drawn by the scripts of commit 2a54a0d. Its circuits are those of the commit named in
+the table's note. Of the benches that the curves use, only the delay bench differs: it now finds
+its threshold from 2 mV steps, 0.03 uV off the 0.5 mV steps of the curve's runs.
 
 .. figure:: figures/filter_step.png
 
@@ -153,16 +154,18 @@ Robustness
 ----------
 
 These cases go beyond the specification's rows. Each is a bench in ``benches/`` run at tt with
-``make robustness`` outside CI, with the preamp, the DAC and the latch extracted.
+``make robustness`` outside CI on commit 443c293, with every analog block extracted.
 
 * Pin from rail to rail (``robust_pin``, VREF 1.2 V). The pin and the filter's capacitors start
   at one level, calibration runs, and OUT is read on the 20 strobes after DONE. At 0, 0.3, 0.7,
   1.0 and 1.17 V OUT was low on all 20, at 1.23, 1.4, 1.7 and 1.8 V high on all 20, so the
   output does not reverse with the pin at either rail.
-* FCLK switched while running (``robust_fclk``, filter with the preamp as load). The pin steps
-  from 1.1 to 1.2 V, FCLK changes from 1 MHz to 250 kHz 20 us later and back 50 us after that,
-  each time in the middle of a clock phase. The filter output never fell more than 0.055 mV
-  below its highest value so far and ended 0.012 mV from the pin.
+* FCLK switched while running (``robust_fclk``, the whole IP with its logic). The pin steps from
+  1.1 to 1.2 V, FCLK changes from 1 MHz to 250 kHz 20 us later and back 50 us after that, each
+  time in the middle of a clock phase. The logic raised SLOW 2.9 us after the change to 250 kHz
+  and lowered it 1.2 us after the change back. The filtered level, averaged over 4 us (a whole
+  period of both clocks), never fell below its highest value so far, and it ended 0.30 mV below
+  the pin, the filter's DC error with the latch strobing.
 * STROBE stopped for 10 us during calibration (``robust_strobe``, pin 30 mV above VREF). The
   logic simply waits, because it is clocked by the strobe: the search went on where it stopped,
   ended on the same code as without the pause (30), and OUT was high on the 20 strobes after

@@ -225,8 +225,8 @@ preamp, DAC and latch drawn, with about thirty runs beyond CI's, found the three
      - C1 is split into two halves sampled on opposite phases of FCLK, which cancels the odd
        multiples, and the anti-alias resistance is four times higher at 250 kHz (Y2 below).
      - alias_shift in CI with 250 kHz, 500 kHz and 1 MHz added to its list, at both clocks and
-       every corner, with the filter extracted: ALIAS_WORST. filter_corner and filter_dc_error in
-       CI.
+       every corner, with the filter extracted: 1.86 mV worst (ff_hot, 500 kHz on the 250 kHz
+       clock). filter_corner and filter_dc_error in CI.
    * - X2
      - Two comments disagreed with the circuit. The DAC's steering switches were said to be in
        triode, but they sit in saturation at every corner (VDS 0.15 to 0.57 V against VDSAT 0.05
@@ -285,8 +285,10 @@ which are not built yet.
      - medium
      - A goal of 80 CPU-minutes, with every cut costed in numbers and every tolerance changed
        for speed shown at tt to move no row's figure by more than a tenth of its margin.
-     - ``.ci/run`` prints its CPU and wall time. The README's cost table and its list of cuts.
-       CI_COST
+     - ``.ci/run`` prints its CPU and wall time: 82.4 and 89.8 CPU-minutes in two clean-clone
+       runs of nearly the same benches on 8 cores (12.1 and 13.7 minutes of wall time), against
+       172 before. The goal of 80 is not reached, and the row stands in ``signoff/pending``. The
+       README's cost table and its list of cuts.
 
 Review of the filter's range and split sampler
 ----------------------------------------------

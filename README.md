@@ -36,51 +36,61 @@ The pictures are rendered from the built GDS by `layout/render.py` (`make layout
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 5bb0bfc, with an empty
-HOME and the shared folder beside it, on 8 cores: 70.4 minutes of wall time, 68.9 of them in
-the whole IP's spec check. Every configuration ended `SIGNOFF PASS`: the whole IP and the
-preamp, latch and trim DAC on their own. `signoff run` ran every row at tt (1.80 V, 27 C),
-ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed
-mismatch seeds where the row asks for them. The datasheet (`doc/datasheet.rst`) holds the same
-run as its electrical table, written by `doc/datasheet_table.py`.
+The figures below were made by `.ci/run` on a clean clone of commit 443c293, with an empty HOME
+and the shared folder beside it, on 8 cores: 89.8 CPU-minutes and 13.7 minutes of wall
+time, as `.ci/run` printed them. Every configuration ended `SIGNOFF PASS`: the whole IP and the
+filter, preamp, trim DAC, latch and bias on their own. `signoff run` ran every row at tt (1.80
+V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with
+six fixed mismatch seeds where the row asks for them. The datasheet (`doc/datasheet.rst`) holds
+the same run as its electrical table, written by `doc/datasheet_table.py`. The last column gives
+the worst figure of the CI run of commit 5bb0bfc, the design before the filter's repair, with
+the filter and the bias from their schematics.
 
-The preamp, the trim DAC and the latch were simulated from their extracted layouts, and the
-bias and the filter from their schematics. The logic ran as Icarus co-simulation in the cal,
-decide, func and model benches, and as its Yosys netlist of the kit's cells at transistor level
-in the supply bench. signoff's own table calls a row "met on the schematic" as long as any
-block in its bench is a schematic, so it gives that status to every analog row. The Source
-column says what the row's bench held.
+All five analog blocks were simulated from their extracted layouts. The logic ran as Icarus
+co-simulation behind kit buffers in the cal, decide, func and model benches, and as its Yosys
+netlist of the kit's cells at transistor level in the supply bench. signoff's own table calls a
+row "met on the schematic" where its bench holds a cell with no layout, and the kit's standard
+cells count as such, so the rows of those five benches carry that status.
 
-| Row | Limit | Worst figure | Where | Source |
+| Row | Limit | Worst figure | Where | Before |
 |---|---|---|---|---|
-| Residual offset after calibration (6 seeds a corner) | 2 mV at most | 0.7 mV | ff_hot, seed 1 | preamp, DAC and latch extracted |
-| Offset before calibration (reported) | none | -6.5 to 5.5 mV | over all seeds | preamp, DAC and latch extracted |
-| Strobes from reset release to DONE | 64 at most | 54 | every corner | preamp, DAC and latch extracted |
-| Wrong decisions at 5 mV, VCM 1.0 and 1.4 V, with and without ripple | 0 | 0 | every corner | preamp, DAC and latch extracted |
-| Strobe to output delay at 10 mV, VCM 1.0 V | 5 ns at most | 1.59 ns | ss_cold | preamp, DAC and latch extracted, bias schematic |
-| Filter corner error at 1 MHz and 250 kHz | 15% at most | 8.5% | ss_cold, 1 MHz | filter schematic, preamp extracted |
-| Filter DC error at 1.2 V | 1 mV at most | 0.091 mV | ff_hot, 250 kHz | filter schematic, preamp extracted |
-| Trim half-range at tt | 28.8 to 35.2 mV | 31.3 mV | tt | preamp, DAC and latch extracted, bias schematic |
-| Trim reach, shorter side | 20 mV at least | 26.4 mV | ss_cold | as above |
-| Trim reach, longer side | 45 mV at most | 38.1 mV | ff_hot | as above |
-| Supply current, logic as kit cells | 60 uA at most | 25.1 uA | tt | preamp, DAC and latch extracted, logic's kit cells at transistor level |
-| Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner | preamp, DAC and latch extracted |
-| Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.99 us | ss_cold, tramp 0 | schematic |
-| Model's trim code against the transistors' (6 seeds a corner) | 1 at most | 1 | tt, seed 6 | model from block runs; preamp, DAC and latch extracted |
-| Logic bench failures, on the model's 28 cases | 0 | 0 | RTL | Icarus |
-| Logic outputs unknown after reset | 0 | 0 | RTL | Icarus |
-| Logic routing violations, stock OpenROAD flow | 0 | 0 | sky130hd | routed layout |
-| Logic setup slack, 5% derate, 100 ns clock | 0 ns at least | 42.8 ns | slow corner | routed layout, nominal RC |
-| Logic hold slack, 5% derate | 0 ns at least | 0.215 ns | fast corner | routed layout, nominal RC |
-| Input-referred noise, estimate (stretch) | 300 uV at most | 201 uV | ff_hot | preamp, DAC and latch extracted |
-| Offset drift, -40 to 105 C after calibration at 27 C (stretch) | 1 mV at most | 0.052 mV | ff_hot | preamp, DAC and latch extracted |
-| Filtered level shift under pin interference (project row) | 5 mV at most | 1.72 mV | ff_hot, 250 kHz, 2 MHz | filter schematic, preamp extracted |
+| Residual offset after calibration (6 seeds a corner) | 2 mV at most | 0.5 mV | tt, seed 2 | 0.7 mV |
+| Offset before calibration (reported) | none | -3.5 to 4.5 mV | over all seeds | -6.5 to 5.5 mV |
+| Strobes from reset release to DONE | 64 at most | 54 | every corner | 54 |
+| Wrong decisions at 5 mV, VCM 1.0 and 1.4 V, with and without ripple | 0 | 0 | every corner | 0 |
+| Strobe to output delay at 10 mV, VCM 1.0 V | 5 ns at most | 1.59 ns | ss_cold | 1.59 ns |
+| Filter corner error at 1 MHz and 250 kHz | 15% at most | 2.7% | ss_cold, 1 MHz | 8.5% |
+| Filter DC error at 1.2 V | 1 mV at most | 0.29 mV | ff_hot, 1 MHz | 0.091 mV |
+| Trim half-range at tt | 28.8 to 35.2 mV | 31.2 mV | tt | 31.3 mV |
+| Trim reach, shorter side | 20 mV at least | 26.4 mV | ss_cold | 26.4 mV |
+| Trim reach, longer side | 45 mV at most | 38.0 mV | ff_hot | 38.1 mV |
+| Supply current, logic as kit cells | 60 uA at most | 27.5 uA | tt | 25.1 uA |
+| Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner | 0 |
+| Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.85 us | ss_cold, tramp 0 | 0.99 us |
+| Model's trim code against the transistors' (6 seeds a corner) | 1 at most | 1 | ss_cold, seed 2 | 1 |
+| Logic bench failures, on the model's cases | 0 | 0 of 41 | RTL | 0 of 28 |
+| Logic outputs unknown after reset | 0 | 0 | RTL | 0 |
+| Logic routing violations, stock OpenROAD flow | 0 | 0 | sky130hd | 0 |
+| Logic setup slack, 5% derate, 100 ns clock | 0 ns at least | 42.2 ns | slow corner | 42.8 ns |
+| Logic hold slack, 5% derate | 0 ns at least | 0.212 ns | fast corner | 0.215 ns |
+| Input-referred noise, estimate (stretch) | 300 uV at most | 202 uV | ff_hot | 201 uV |
+| Offset drift, -40 to 105 C after calibration at 27 C (stretch) | 1 mV at most | 0.049 mV | ff_hot | 0.052 mV |
+| Filtered level shift under pin interference, 250 kHz to 16 MHz (project row) | 5 mV at most | 1.86 mV | ff_hot, 500 kHz on 250 kHz | 1.72 mV, 2 to 16 MHz only |
 
-The drawn blocks' own configurations passed with zero DRC errors, an LVS match and their rows.
+The blocks' own configurations passed with zero DRC errors, an LVS match and their rows:
+
+| Block | Row | Limit | Worst figure | Area |
+|---|---|---|---|---|
+| Filter | corner error from its step at 1 MHz | 15% at most | 2.2%, ff_hot | 6675 um2 |
+| Preamp | differential gain | 7 to 9 | 7.31, ss_cold | 1489 um2 |
+| Trim DAC | mid-scale DNL, mean and 3 sigma of 30 seeds a corner | 0.48 step at most | -0.29 step (mean less 3 sigma), ss_cold | 13606 um2 |
+| Latch | delay with 80 mV at its input | 2.5 ns at most | 1.59 ns, ss_cold | 517 um2 |
+| Bias | settling from zero current and from a 1 us ramp | 1 us at most | 0.85 us, ss_cold | 2517 um2 |
+
 The planted faults were caught: the bias's open start-up leg (bias_startup), the DAC's MSB
-group at half its units (trim_span_typical), the logic's majority sense inverted (logic_bench,
-28 failures of 28) and the missing via on a preamp input gate (lvs). The model's unit tests
-catch its own planted faults, a swapped latch sign and a doubled DAC weight.
+group at half its units (trim_span_typical), the logic's majority sense inverted (logic_bench)
+and the missing via on a preamp input gate (lvs). The model's unit tests catch its own planted
+faults, a swapped latch sign and a doubled DAC weight.
 
 What is still open stands in `signoff/pending`, and CI prints that list.
 
@@ -119,16 +129,71 @@ pending list, and `SIGNOFF FAIL` that something else failed.
 
 ## Simulation cost
 
-Whole-circuit runs are slower than the budget of 1 us of simulated time for every 5 s of CPU
-(0.2 us per second) since the drawn blocks are extracted and the cal and decide benches carry
-the filter at the preamp input. At commit fa501de one cal run at tt (15.7 us) took 136 s of CPU
-(`signoff sim signoff/elmcal.toml cal --corner tt --samples 0`), 0.12 us per second, and one
-func run at tt (36 us) took 268 s, 0.13 us per second. The supply bench, which runs the logic
-as the kit's cells at transistor level, took 739 s for 8.5 us at tt alone (0.012 us per second;
-`signoff sim signoff/elmcal.toml supply --corner tt --samples 0`) and 14 minutes of wall time
-in CI beside the other runs, as long as the slowest decide and func runs. With the model's 18 runs and the supply bench added, CI took 70.4 minutes on a clean
-clone of 5bb0bfc, against the 30 minutes it aims at. The shortfall stands on the pending
-list.
+`.ci/run` prints its own CPU and wall time at its end. On a clean clone with 8 cores it took
+89.8 CPU-minutes and 13.7 minutes of wall time for commit 443c293, and 82.4 and 12.1 for commit
+7d709fd, whose benches differ only in the drift and delay decks' step sizes and the DNL row's
+seeds at two more corners (together about 1 CPU-minute less). The spread between the two runs
+is the machine's: the same unit tests took 18.8 s in the first and 3.9 s in the second. Commit
+a25a04e took 172 CPU-minutes and 31.2 minutes. The goal is 80 CPU-minutes and 15 minutes of wall
+time, because a machine three times slower with 2 cores must still finish within CI's 120
+minutes, and its CPU part is not reached yet (`signoff/pending`).
+
+Each bench's CPU time at tt comes from `make cost`, which runs the bench with signoff alone, one
+run after another, for the runs that the rows ask for at tt. The minutes in CI are the summed
+durations of its run folders in the run of 443c293, where 8 runs shared 8 cores.
+
+| Bench | Runs at tt | CPU at tt (s) | Runs in CI | Minutes in CI |
+|---|---|---|---|---|
+| model | 1 | 71 | 18 | 23.5 |
+| decide | 4 | 367 | 12 | 20.2 |
+| cal | 1 | 48 | 21 | 17.5 |
+| supply | 1 | 375 | 1 | 7.1 |
+| func | 1 | 117 | 3 | 6.3 |
+| alias | 12 | 95 | 36 | 4.8 |
+| filter | 2 | 40 | 6 | 2.0 |
+| logic_flow | 1 | 84 of wall time on 2 cores | 1 | 1.4 |
+| startup | 3 | 18 | 9, and 9 under the start-up fault | 1.0 |
+| delay | 1 | 38 | 1 | 0.7 |
+| drift | 1 | 15 | 3 | 0.6 |
+| noise | 1 | 8 | 3 | 0.1 |
+| trim | 1 | 7 | 3, and 1 under the DAC fault | 0.1 |
+
+The blocks' own configurations, the unit tests, the builds and the extractions take the rest.
+The trim DAC's DNL row runs 30 seeds at each corner (about 45 s of CPU in all).
+
+The cuts, each measured at tt on one run with its figures before and after:
+
+* cal: the pre-trim ramp spans 12 mV either side in place of 30 mV, about twice the widest
+  pre-trim offset on CI's seeds, and the residual staircase starts after the latest DONE that
+  the strobe row allows. 15.7 us became 12.2 us, and 106 s became 83 s, with the same pre-trim
+  offset, code, strobes and residual.
+* decide: without ripple the pattern is the locked 100 strobes, because the inverted hundred
+  answer the ripple case (D1), and the threshold staircase spans 2 mV either side in place of 3.
+  29.2 us became 18.2 us without ripple and 28.2 us with it.
+* The whole-circuit decks (cal, decide, func and the model's calibration) use KLU, device
+  bypass, a 10 ns step limit and trtol 5, where ngspice cuts trtol to 1 for the whole circuit
+  once it holds an XSPICE device. On cal alone KLU took 10% off, bypass 22% and the step limit
+  18%. All four took a cal deck with a residual staircase of 0.01 mV steps from 146 s to 57 s and
+  moved its threshold by 0.02 mV, where a tenth of the residual row's margin is 0.17 mV. trtol 7
+  would have moved it by 0.11 mV, and was not taken.
+* supply: device bypass and a 10 ns step limit took 566 s to 335 s and moved the current by
+  2 nA.
+* filter: the default charge tolerance in place of 1e-18 C took two runs from 178 s to 31 s and
+  moved the DC error by 1 uV and the corner by 0.004%. The run ends 70 clocks after the step in
+  place of 110, which moved the DC error by 0.05 mV and the corner by 0.008%.
+* alias: five clocks of settling and one clock of samples at a harmonic (a whole period of the
+  square below FCLK), in place of 5 us and four clocks, took the 12 runs at tt from 479 s to 341
+  s. The default charge tolerance and device bypass took them to 79 s and moved the shifts by
+  0.02 mV or less.
+* model: the latch's bisection reads OUT 8 ns into the strobe, in place of 45 ns, which took the
+  block runs from 51 s to 40 s with the same latch offset.
+* drift sweeps temperature in 5 C steps against its level at 27 C, and delay finds its threshold
+  from 2 mV steps. Both took about half the CPU time and gave the same figures to four digits.
+
+Some of the change added cost. The DAC's units are two devices in series, so every
+whole-circuit run simulates 93 more transistors, which took a third more CPU time (123 s
+against 92 s for the fine cal deck). The alias row runs 36 runs in place of 18. The filter and the
+bias are extracted, which added about 10% to cal, and each has its own configuration.
 
 ## Layout of the project
 
