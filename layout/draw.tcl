@@ -93,6 +93,22 @@ proc place {cell name x y {orientation ""}} {
     identify $name
 }
 
+# A transistor generated without its top or bottom gate pad has its channel 0.155 um (nfet) or
+# 0.18 um (pfet) off the centre of its bounding box. put places such a device by its channel
+# centre.
+proc transistor {generator settings} {
+    set cell [device $generator $settings]
+    set shift [expr {[string match *pfet* $generator] ? 0.18 : 0.155}]
+    set ::channel($cell) 0.0
+    if {[dict exists $settings topc] && ![dict get $settings topc]} {set ::channel($cell) $shift}
+    if {[dict exists $settings botc] && ![dict get $settings botc]} {set ::channel($cell) -$shift}
+    return $cell
+}
+
+proc put {cell name x y} {
+    place $cell $name $x [expr {$y - $::channel($cell)}]
+}
+
 # A port label on metal in the top cell, numbered in the subcircuit's port order
 proc pin {name layer index x1 y1 x2 y2} {
     box [at $x1] [at $y1] [at $x2] [at $y2]

@@ -52,20 +52,6 @@ set kick_pgate_x [expr {$kick_x - 0.645}]
 set kick_pcas_x [expr {$kick_cas_x + 0.645}]
 
 # DEVICES
-# The generator centres the bounding box, so a device without its top or bottom gate pad has
-# its channel 0.155 um (nfet) or 0.18 um (pfet) off the origin. put places the channel centre.
-proc transistor {generator settings} {
-    set cell [device $generator $settings]
-    set shift [expr {[string match *pfet* $generator] ? 0.18 : 0.155}]
-    set ::channel($cell) 0.0
-    if {[dict exists $settings topc] && ![dict get $settings topc]} {set ::channel($cell) $shift}
-    if {[dict exists $settings botc] && ![dict get $settings botc]} {set ::channel($cell) -$shift}
-    return $cell
-}
-
-proc put {cell name x y} {
-    place $cell $name $x [expr {$y - $::channel($cell)}]
-}
 
 set core_unit [transistor sky130_fd_pr__nfet_01v8 {w 10 l 1 botc 0}]
 set sense_pair [transistor sky130_fd_pr__nfet_01v8 {w 10 l 1 nf 2 botc 0}]

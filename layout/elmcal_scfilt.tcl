@@ -97,20 +97,6 @@ set terminal_y [expr {$snake_bottom + 1.0}]
 set feed_x 99.3
 
 # DEVICES
-# A device generated with one gate pad has its channel off the origin; put places the channel
-# centre.
-proc transistor {generator settings} {
-    set cell [device $generator $settings]
-    set shift [expr {[string match *pfet* $generator] ? 0.18 : 0.155}]
-    set ::channel($cell) 0.0
-    if {[dict exists $settings topc] && ![dict get $settings topc]} {set ::channel($cell) $shift}
-    if {[dict exists $settings botc] && ![dict get $settings botc]} {set ::channel($cell) -$shift}
-    return $cell
-}
-
-proc put {cell name x y} {
-    place $cell $name $x [expr {$y - $::channel($cell)}]
-}
 
 # A gate pad reached in li only, grown away from its device (side 1 up, -1 down) to the metal1
 # minimum area
