@@ -42,7 +42,10 @@ time, as `.ci/run` printed them. Every configuration ended `SIGNOFF PASS`: the w
 filter, preamp, trim DAC, latch and bias on their own. `signoff run` ran every row at tt (1.80
 V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with
 six fixed mismatch seeds where the row asks for them. The datasheet (`doc/datasheet.rst`) holds
-the same run as its electrical table, written by `doc/datasheet_table.py`. The last column gives
+the same run as its electrical table, written by `doc/datasheet_table.py`. The commits after
+443c293 change documents, the frequencies of `make crossings`, and move one drawing procedure
+of the bias and filter scripts into `layout/draw.tcl`, which left both GDS files equal in
+KLayout's comparison. The last column gives
 the worst figure of the CI run of commit 5bb0bfc, the design before the filter's repair, with
 the filter and the bias from their schematics.
 
