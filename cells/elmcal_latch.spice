@@ -1,10 +1,20 @@
-.subckt elmcal_latch VDD VSS INP INN STROBE OUT OUTB STROBEB IPRE
+.subckt elmcal_latch VDD VSS INP INN STROBE OUT OUTB STROBEB IPRE EN
 
 * STROBE BUFFER
 xm1 STROBEB STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only drives the next inverter and 5 fF
 xm2 STROBEB STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
 xm3 clock STROBEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ falling clock only starts the reset
-xm4 clock STROBEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ rising clock starts the decision, about 6 fF of gates
+xm4 clock STROBEB clocksupply VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ rising clock starts the decision, about 6 fF of gates
+
+* POWER-DOWN
+* With EN low the clock driver loses its supply and the clock is held low, so the StrongARM
+* stays in reset while STROBEB still clocks the logic. The SR latch is reset at the same time,
+* so OUT is low while EN is low and stays low until the first decision after EN rises.
+xm36 clocksupply enb VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.68 ps=5.68 $ twice the clock driver, so the rising clock slows by a third at most
+xm37 clock enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xm38 enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xm39 enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xm40 state enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ overpowers the SR latch's stacked pfets, which are idle with the clock held
 
 * INPUT STAGE
 * The StrongARM's tail step pulls its gates down by about 0.2 V on every strobe. This stage takes
