@@ -40,7 +40,7 @@ vsquare pin level pulse({(phase < 0.5 ? -1 : 1)*square*amplitude/2} {(phase < 0.
 + {(phase < 0.5 ? phase : phase - 0.5)/finterference} 2n 2n {0.5/finterference - 2n} {1/finterference})
 rpin pin in 10k
 
-xdut vdd vss in out fclk slow elmcal_scfilt
+xdut vdd vss in out fclk slow vdd elmcal_scfilt
 
 * PREAMP LOAD
 * The preamp's own diode takes its bias from the bench, as the bias block would give it.

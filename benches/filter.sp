@@ -24,7 +24,7 @@ vslow slow 0 {fclk < 5e5 ? vdd : 0}
 vpin pin 0 pwl(0 1.1 {10.37/fclk} 1.1 {10.37/fclk+1n} 1.2)
 rpin pin in 10k
 
-xdut vdd vss in out fclk slow elmcal_scfilt
+xdut vdd vss in out fclk slow vdd elmcal_scfilt
 
 * PREAMP LOAD
 * The preamp passes OUT to its input pair, CAL low, with VREF at the final pin level.

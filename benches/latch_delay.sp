@@ -28,7 +28,7 @@ xidacb idac_mid idac 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=20 ad=2.465 as=2.465 pd
 
 * The latch has its own supply branch so that its current can be read apart from the bias.
 vsense vdd vdd_latch 0
-xlatch vdd_latch 0 inp inn strobe out outb strobeb ipre elmcal_latch
+xlatch vdd_latch 0 inp inn strobe out outb strobeb ipre vdd_latch elmcal_latch
 cout out 0 20f
 coutb outb 0 2f
 cstrobeb strobeb 0 5f
