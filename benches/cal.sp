@@ -2,15 +2,18 @@ elmcal calibration: pre-trim offset, strobe count, code and residual offset
 * Strobe k rises at {start} + 50 ns + k x 100 ns and its input changes at the falling edge
 * before it. Reset holds code 100000 for the pre-trim ramp (strobes 0 to 24), release comes at
 * strobe 25, and the residual staircase (strobes 90 to 120) starts after the latest DONE that
-* the strobe row allows (64 strobes from the release). With tramp above zero the supply ramps up
-* from zero in tramp, and start (a whole number of strobe periods) leaves the bias that long to
-* settle before strobe 0.
+* the strobe row allows (64 strobes from the release). Then the hysteresis is set to 40 mV and
+* its two thresholds are read in steps of 0.8 mV, a fiftieth of the width: from 14 to 26 mV
+* below VREF after a high decision (strobes 124 to 139), and from 14 to 26 mV above it after a
+* low one (strobes 142 to 157). With tramp above zero the supply ramps up from zero in tramp,
+* and start (a whole number of strobe periods) leaves the bias that long to settle before
+* strobe 0.
 
 .param vcm=1.2
 .param tramp=0
 .param start=0
 .csparam start={start}
-.csparam tstop={start + 12.2u}
+.csparam tstop={start + 15.8u}
 
 .include cells/elmcal.spice
 
@@ -36,7 +39,9 @@ rrst rst_src rst_n 1k
 * in 0.2 mV steps, one step a strobe. The ramp reaches about twice the widest pre-trim offset
 * on CI's seeds (6.5 mV), and a part beyond it fails the run.
 bin in_src 0 v = {vcm} + (time - {start} < 2.5u ? (-12m + 1m*max(floor((time - {start})/100n), 0)) : 0)
-+ + (time - {start} > 9u ? (-3m + 0.2m*(floor((time - {start})/100n) - 90)) : 0)
++ + (time - {start} > 9u && time - {start} < 12.1u ? (-3m + 0.2m*(floor((time - {start})/100n) - 90)) : 0)
++ + (time - {start} > 12.1u ? hysteresis(floor((time - {start})/100n)) : 0)
+.func hysteresis(k) = k < 124 ? 30m : (k < 140 ? -14m - 0.8m*(k - 124) : (k < 142 ? -30m : 14m + 0.8m*(k - 142)))
 rin in_src inp 10k
 
 * FILTER AT THE PREAMP INPUT
@@ -46,10 +51,14 @@ rin in_src inp 10k
 vfclk fclk_src 0 pulse(0 {vdd} 20n 1n 1n 499n 1u)
 rfclk fclk_src fclk 100
 rpin in_src pin 10k
-xfilter vdd 0 pin inp fclk slow elmcal_scfilt
+xfilter vdd 0 pin inp fclk slow vdd elmcal_scfilt
 
-xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_logic
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd ha hb hc elmcal_core
+* HYSTERESIS SETTING
+* 40 mV from strobe 121, after the residual staircase.
+vhyst hyst 0 pwl(0 0 {start + 12.05u} 0 {start + 12.051u} {vdd})
+
+xlogic vdd 0 strobeb rst_n out fclk vdd hyst hyst t0 t1 t2 t3 t4 t5 cal calb done slow ha hb hc elmcal_logic
 cout out 0 20f
 
 .control
@@ -117,6 +126,36 @@ if first gt 0
   echo "residual_mv = $&residual"
 else
   echo "error: OUT did not change on the residual staircase"
+end
+
+* hysteresis: the step where OUT first goes low going down, then high going up
+let falling = -1
+let rising = -1
+let k = 0
+while k lt 16
+  let ts = start + 50n + (124 + k)*100n + 40n
+  meas tran level find v(out) at=$&ts
+  if (level lt half) & (falling lt 0)
+    let falling = k
+  end
+  let ts = start + 50n + (142 + k)*100n + 40n
+  meas tran level find v(out) at=$&ts
+  if (level gt half) & (rising lt 0)
+    let rising = k
+  end
+  let k = k + 1
+end
+if (falling gt 0) & (rising gt 0)
+  let lower = -14 - 0.8*(falling - 0.5)
+  let upper = 14 + 0.8*(rising - 0.5)
+  let hyst_width = upper - lower
+  let hyst_centre = abs((upper + lower)/2)
+  let hyst_error = 100*abs(hyst_width/40 - 1)
+  echo "hyst_width_mv = $&hyst_width"
+  echo "hyst_width_error_pct = $&hyst_error"
+  echo "hyst_centre_mv = $&hyst_centre"
+else
+  echo "error: a hysteresis threshold lies outside 14 to 26 mV from VREF"
 end
 .endc
 .end

@@ -63,10 +63,10 @@ rin in_src inp 10k
 vfclk fclk_src 0 pulse(0 {vdd} 20n 1n 1n 499n 1u)
 rfclk fclk_src fclk 100
 rpin in_src pin 10k
-xfilter vdd 0 pin inp fclk slow elmcal_scfilt
+xfilter vdd 0 pin inp fclk slow vdd elmcal_scfilt
 
-xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_logic
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd 0 0 0 elmcal_core
+xlogic vdd 0 strobeb rst_n out fclk vdd 0 0 t0 t1 t2 t3 t4 t5 cal calb done slow 0 0 0 elmcal_logic
 cout out 0 20f
 
 .control

@@ -15,7 +15,7 @@ vstrobe strobe 0 0
 .nodeset v(inp)={vcm}
 enull inp vref xcore.outn xcore.outp 1000
 
-xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd 0 0 0 elmcal_core
 cout out 0 20f
 
 vcal cal 0 {vdd}

@@ -30,7 +30,7 @@ vpin pin_src 0 pwl(0 {vcm + 30m} 10u {vcm + 30m} 10.001u {vcm - 30m} 24u {vcm - 
 + 24.001u {vcm + 30m})
 rpin pin_src pin 10k
 
-xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal
+xdut vdd 0 pin vref strobe fclk rst_n vdd 0 0 out done t0 t1 t2 t3 t4 t5 elmcal
 cout out 0 20f
 .ic v(xdut.filtered)={vcm}
 

@@ -2,7 +2,8 @@
 
 Runs benches/model_blocks.sp and benches/model_cal.sp on signoff's header and netlist in
 $SIGNOFF_DIR, feeds the first to model/elmcal_model.py and prints model_code, spice_code and
-code_error. With --blocks it stops after the block terms, for the histogram's seeds.
+code_error, then the hysteresis width of setting 3 from the model and from the transistors.
+With --blocks it stops after the block terms, for the histogram's seeds.
 """
 
 import argparse
@@ -64,10 +65,16 @@ def kit_cells():
     return "\n".join(cells)
 
 
-def run(deck, folder, name, extra=""):
-    """One ngspice run of a bench deck behind the corner's header and netlist."""
+def run(deck, folder, name, extra="", parameters=""):
+    """One ngspice run of a bench deck behind the corner's header and netlist.
+
+    parameters go after the deck's own .param lines, so they override its defaults.
+    """
     lines = []
     flatten(deck, lines, folder)
+    if parameters:
+        end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+        lines.insert(end, parameters)
     title, body = lines[0], lines[1:]
     text = "\n".join([title,
                       f".include {os.environ['SIGNOFF_HEADER']}",
@@ -110,6 +117,9 @@ def main():
     print(f"noise_ktc_uv = {elmcal_model.noise_ktc(blocks) * 1e6:.1f}")
     print(f"vn_uv = {elmcal_model.input_noise(blocks) * 1e6:.1f}")
     print(f"ripple_shift_uv = {elmcal_model.ripple_shift(blocks, 0.1) * 1e6:.2f}")
+    for setting in (1, 2, 3):
+        width = elmcal_model.hysteresis_width(blocks, setting)
+        print(f"hyst_width_model_mv_{setting} = {width * 1e3:.3f}")
     if args.blocks:
         return 0
 
@@ -124,6 +134,13 @@ def main():
     spice_code = int(round(float(codes[0])))
     print(f"spice_code = {spice_code}")
     print(f"code_error = {abs(model_code - spice_code)}")
+
+    # HYSTERESIS, MODEL BESIDE TRANSISTORS
+    lines = run(ROOT / "benches/hyst.sp", folder, "hysteresis", parameters=".param hyst=3")
+    widths = [line.split("=")[1] for line in lines if line.startswith("width_mv =")]
+    if len(widths) != 1:
+        raise SystemExit("error: the transistors' hysteresis run printed no width")
+    print(f"hyst_width_spice_mv_3 = {float(widths[0]):.3f}")
     return 0
 
 

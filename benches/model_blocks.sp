@@ -24,8 +24,8 @@ rpin in_src pin 10k noisy=0
 iprobe 0 inp dc 0 ac 1
 
 * CIRCUIT
-xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xfilter vdd 0 pin inp fclk 0 elmcal_scfilt
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd 0 0 0 elmcal_core
+xfilter vdd 0 pin inp fclk 0 vdd elmcal_scfilt
 cout out 0 20f
 
 * CONTROLS

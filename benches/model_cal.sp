@@ -30,14 +30,14 @@ rpin in_src pin 10k noisy=0
 iprobe 0 inp dc 0 ac 1
 
 * CIRCUIT
-xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xfilter vdd 0 pin inp fclk slow elmcal_scfilt
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd 0 0 0 elmcal_core
+xfilter vdd 0 pin inp fclk slow vdd elmcal_scfilt
 cout out 0 20f
 
 * LOGIC
 vrst rst_src 0 pwl(0 0 1.02u 0 1.021u {vdd})
 rrst rst_src rst_n 1k
-xlogic vdd 0 strobeb rst_n out fclk t0 t1 t2 t3 t4 t5 cal calb done slow elmcal_logic
+xlogic vdd 0 strobeb rst_n out fclk vdd 0 0 t0 t1 t2 t3 t4 t5 cal calb done slow 0 0 0 elmcal_logic
 
 .control
 set xtrtol=5

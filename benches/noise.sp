@@ -21,8 +21,8 @@ rin in_src inp 10k noisy=0
 rpin in_src pin 10k noisy=0
 iprobe 0 inp dc 0 ac 1
 
-xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb elmcal_core
-xfilter vdd 0 pin inp fclk 0 elmcal_scfilt
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd 0 0 0 elmcal_core
+xfilter vdd 0 pin inp fclk 0 vdd elmcal_scfilt
 cout out 0 20f
 
 vcal cal 0 0

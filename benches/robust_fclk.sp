@@ -30,7 +30,7 @@ rfclk fclk_src fclk 100
 vpin pin_src 0 pwl(0 1.1 10.37u 1.1 10.371u 1.2)
 rpin pin_src pin 10k
 
-xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal
+xdut vdd 0 pin vref strobe fclk rst_n vdd 0 0 out done t0 t1 t2 t3 t4 t5 elmcal
 cout out 0 20f
 
 .ic v(xdut.filtered)=1.1 v(xdut.xfilter.sample1)=1.1 v(xdut.xfilter.sample2)=1.1

@@ -28,7 +28,7 @@ rrst rst_src rst_n 1k
 vpin pin_src 0 {vcm}
 rpin pin_src pin 10k
 
-xdut vdd 0 pin vref strobe fclk rst_n out done t0 t1 t2 t3 t4 t5 elmcal_gates
+xdut vdd 0 pin vref strobe fclk rst_n vdd 0 0 out done t0 t1 t2 t3 t4 t5 elmcal_gates
 cout out 0 20f
 .ic v(xdut.filtered)={vcm}
 

@@ -23,6 +23,14 @@ A supply that moves by dV moves the threshold by
 with S the static sensitivity of the mid-scale threshold, read as the shift for 100 mV. It
 leaves out the kick of a fast ripple edge on the DAC's steering nodes, which the decide bench
 covers with the ripple on.
+
+After DONE, hysteresis setting s enables H_s units of the DAC's unit size, which the decision
+steers whole to one output. Flipping them moves the output current by 2 H_s Iu, and one code
+step is 2 Iu, so the width is
+
+    Vhyst(s) = H_s x sum_k W_k / (63 Gm)
+
+and the two thresholds lie half of it either side of the calibrated one.
 """
 
 import argparse
@@ -45,6 +53,8 @@ DONE_EDGE = FIRST_VOTE + STROBES_PER_BIT * (BITS - 1) + VOTES
 SLOW_PERIOD = 24
 FAST_PERIOD = 16
 STROBE_NS = 100
+# DAC units that hysteresis settings 0 to 3 steer
+HYSTERESIS_UNITS = (0, 10, 20, 40)
 
 
 @dataclass
@@ -128,6 +138,11 @@ def ripple_shift(blocks, ripple):
 def step(blocks):
     """Mean threshold step of one code, V."""
     return abs(sum(blocks.weights)) / (2**BITS - 1) / blocks.transconductance
+
+
+def hysteresis_width(blocks, setting):
+    """Vhyst(s), the total hysteresis width of a setting, V."""
+    return HYSTERESIS_UNITS[setting] * step(blocks)
 
 
 def noise_ktc(blocks):
