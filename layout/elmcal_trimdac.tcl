@@ -3,11 +3,27 @@ load elmcal_trimdac
 
 # ARRAY PLAN
 # Rows from top to bottom, three columns each. Digits are bit units, R the reference diodes,
-# H and L the upper and lower units of the half unit, D a dummy. Every bit is point-symmetric
-# about the bit 0 unit in the middle. H faces L, and the odd reference unit faces a dummy.
-# A slot holds the unit's two devices side by side, the drain side on the right. The ring
-# columns hold only the device that faces the array.
+# H and L the upper and lower units of the half unit, a, b and c the hysteresis groups, D a
+# dummy. Every bit is point-symmetric about the bit 0 unit in the middle. H faces L, and the
+# odd reference unit faces a dummy. The hysteresis rows sit above the DAC's own, so its common
+# centroid is kept, and every column holds units of all three groups to keep the channels
+# either side of the middle column equally wide. A slot holds the unit's two devices side by
+# side, the drain side on the right. The ring columns hold only the device that faces the array.
 set plan {
+    bca
+    cac
+    acb
+    cbc
+    bca
+    cac
+    acb
+    cbc
+    bca
+    cac
+    acb
+    cbc
+    bca
+    DcD
     DRD
     R45
     554
@@ -52,7 +68,7 @@ set track_pitch 0.6
 set rows [expr {[llength $plan] + 2}]
 set columns 5
 set array_left 2.0
-set array_bottom 17.0
+set array_bottom 21.8
 set bus_bottom 8.8
 set bus_pitch 0.8
 set slice_left 2.0
@@ -142,15 +158,28 @@ dict set parameters guard 0
 dict set parameters botc 0
 set small_p [device sky130::sky130_fd_pr__pfet_01v8 $parameters]
 
-# UNITS OF EACH BIT
-# Each bit gets as many units as the generated netlist gives it, and a planned slot beyond that
-# count is drawn as a dummy, so the array always follows cells/elmcal_trimdac.py.
+set parameters [sky130::sky130_fd_pr__nfet_01v8_defaults]
+dict set parameters w 1
+dict set parameters l 0.15
+dict set parameters guard 0
+dict set parameters topc 0
+set wide_n [device sky130::sky130_fd_pr__nfet_01v8 $parameters]
+
+# UNITS OF EACH BIT AND GROUP
+# Each bit and hysteresis group gets as many units as the generated netlist gives it, and a
+# planned slot beyond that count is drawn as a dummy, so the array always follows
+# cells/elmcal_trimdac.py.
 set handle [open build/elmcal_trimdac.spice]
 set netlist [read $handle]
 close $handle
-for {set bit 0} {$bit < 6} {incr bit} {
-    set wanted($bit) [regexp -all -line "^xmu${bit}_\[0-9\]+a " $netlist]
-    set planned($bit) 0
+set groups {0 1 2 3 4 5 a b c}
+foreach group $groups {
+    if {[string is digit $group]} {
+        set wanted($group) [regexp -all -line "^xmu${group}_\[0-9\]+a " $netlist]
+    } else {
+        set wanted($group) [regexp -all -line "^xmy${group}_\[0-9\]+a " $netlist]
+    }
+    set planned($group) 0
 }
 
 # NETS OF EACH SLOT
@@ -161,7 +190,7 @@ for {set row 0} {$row < $rows} {incr row} {
         if {$row > 0 && $row < $rows - 1 && $column > 0 && $column < $columns - 1} {
             set kind [string index [lindex $plan [expr {$rows - 2 - $row}]] [expr {$column - 1}]]
         }
-        if {[string is digit $kind]} {
+        if {[info exists wanted($kind)]} {
             if {$planned($kind) >= $wanted($kind)} {
                 set kind D
             } else {
@@ -171,18 +200,19 @@ for {set row 0} {$row < $rows} {incr row} {
         set slot($row,$column) $kind
     }
 }
-for {set bit 0} {$bit < 6} {incr bit} {
-    if {$planned($bit) != $wanted($bit)} {
-        error "bit $bit has $wanted($bit) units in the netlist and $planned($bit) slots in the plan"
+foreach group $groups {
+    if {$planned($group) != $wanted($group)} {
+        error "$group has $wanted($group) units in the netlist and $planned($group) slots in the plan"
     }
 }
 
 proc drain_net {kind} {
     switch -- $kind {
-        R {return IDAC}
+        R {return refdrain}
         H {return steerh}
         L {return halfmid}
         D {return ""}
+        a - b - c {return hsteer$kind}
         default {return steer$kind}
     }
 }
@@ -201,7 +231,7 @@ proc slot_devices {column} {
 # CHANNELS
 # The channel right of grid column c carries the drains of column c and the sources of
 # column c + 1 on metal2 tracks, then a VSS track and a substrate tap strip.
-set track_order {IDAC steer5 steer4 steer3 steer2 steer1 steer0 steerh halfmid}
+set track_order {refdrain steer5 steer4 steer3 steer2 steer1 steer0 steerh hsteera hsteerb hsteerc halfmid}
 set column_left(0) $array_left
 for {set column 0} {$column < $columns - 1} {incr column} {
     set nets {}
@@ -240,7 +270,7 @@ tap psubdiff $ring_left [expr {$ring_top - 0.5}] $ring_right $ring_top
 # UNITS
 set count(D) 0
 set count(R) 0
-for {set bit 0} {$bit < 6} {incr bit} {set count($bit) 0}
+foreach group $groups {set count($group) 0}
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         set kind $slot($row,$column)
@@ -252,6 +282,7 @@ for {set row 0} {$row < $rows} {incr row} {
             R {set name xmref$count(R)}
             H {set name xmh1}
             L {set name xmh2}
+            a - b - c {set name xmy${kind}_$count($kind)}
             default {set name xmu${kind}_$count($kind)}
         }
         if {[info exists count($kind)]} {incr count($kind)}
@@ -305,7 +336,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # BUS
 # One metal3 line for each net below the ring. IDAC is on top so that the gate lines stop
 # before the slices' verticals start.
-set bus_order {halfmid steerh steer0 steer1 steer2 steer3 steer4 steer5 IDAC}
+set bus_order {hsteer hcommon hsteera hsteerb hsteerc refdrain halfmid steerh steer0 steer1 steer2 steer3 steer4 steer5 IDAC}
 set index 0
 foreach net $bus_order {
     set bus_y($net) [expr {$bus_bottom + $bus_pitch * $index}]
@@ -350,9 +381,12 @@ for {set column 1} {$column < $columns - 1} {incr column} {
 }
 
 # SLICES
-# One slice per steering pair with its two inverters, bits 0 to 5 then the half unit. The
-# left switch takes the first inverter's output and the right switch the second's.
+# One slice per steering pair with its two inverters, bits 0 to 5 then the half unit, and the
+# hysteresis pair driven by DEC to the left of bit 0. The left switch takes the first
+# inverter's output and the right switch the second's. Further left, clear of the ground
+# strap to the ring, are the switches of the hysteresis groups and the reference's EN switch.
 set slices_right [expr {$slice_left + 7 * $slice_width}]
+set hysteresis_left [expr {$slice_left - 2.0 - 4 * $slice_width}]
 set rail_y(OUTN) 6.65
 set rail_y(OUTP) 7.65
 set p_y 1.6
@@ -362,15 +396,21 @@ set pad_y [expr {$switch_y + 0.155}]
 set gate_y [expr {$switch_y - 0.4}]
 set via_y 2.615
 
-rect nwell [expr {$slice_left - 0.5}] -0.25 [expr {$slices_right + 0.5}] 2.4
-tap nsubdiff [expr {$slice_left - 0.2}] 0.05 [expr {$slices_right + 0.2}] 0.55
-tap psubdiff $ring_left 4.15 $slices_right 4.65
+rect nwell [expr {$hysteresis_left - 0.5}] -0.25 [expr {$slices_right + 0.5}] 2.4
+tap nsubdiff [expr {$hysteresis_left - 0.2}] 0.05 [expr {$slices_right + 0.2}] 0.55
+tap psubdiff [expr {$hysteresis_left - 0.2}] 4.15 $slices_right 4.65
 
-for {set slice 0} {$slice < 7} {incr slice} {
+foreach slice {0 1 2 3 4 5 6 -1} {
     set x0 [expr {$slice_left + $slice_width * $slice}]
+    if {$slice < 0} {set x0 [expr {$x0 - 2.0}]}
     set first [expr {$x0 + 1.5}]
     set second [expr {$x0 + 3.5}]
-    if {$slice < 6} {
+    if {$slice < 0} {
+        set names {xminvda xminvdb xmsyp xmsyn}
+        set outputs {OUTP OUTN}
+        set steer hsteer
+        set input DEC
+    } elseif {$slice < 6} {
         set names [list xminva${slice} xminvb${slice} xmsn${slice} xmsp${slice}]
         set outputs {OUTN OUTP}
         set steer steer$slice
@@ -422,10 +462,63 @@ for {set slice 0} {$slice < 7} {incr slice} {
     }
 }
 
+# HYSTERESIS SWITCHES
+# Two switches a slice with their gates straight from the ports. The middle pad is the node
+# the two share, and the outer pads go up to their bus lines as the middle one does.
+proc bus_drop {x y net} {
+    global bus_y bus_x
+    via1 $x $y
+    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $bus_y($net)
+    via2 $x $bus_y($net)
+    lappend bus_x($net) $x
+}
+
+foreach {slice names nets gates} {
+    2 {xmsyen xmsya} {hsteer hcommon hsteera} {EN HA}
+    3 {xmsyb xmsyc} {hsteerb hcommon hsteerc} {HB HC}
+} {
+    set x0 [expr {$slice_left - 2.0 - $slice_width * $slice}]
+    set first [expr {$x0 + 1.5}]
+    set second [expr {$x0 + 3.5}]
+    lassign $names switch_left switch_right
+    lassign $nets net_left net_middle net_right
+    place $small_n $switch_left $first $switch_y
+    place $small_n $switch_right $second $switch_y
+    rect m1 [expr {$first + 0.105}] [expr {$pad_y - 0.15}] [expr {$second - 0.105}] [expr {$pad_y + 0.15}]
+    rect m1 [expr {$first - 0.66}] [expr {$pad_y - 0.16}] [expr {$first - 0.105}] [expr {$pad_y + 0.16}]
+    rect m1 [expr {$second + 0.105}] [expr {$pad_y - 0.16}] [expr {$second + 0.66}] [expr {$pad_y + 0.16}]
+    bus_drop [expr {$first - 0.5}] $pad_y $net_left
+    bus_drop [expr {$x0 + 2.5}] $pad_y $net_middle
+    bus_drop [expr {$second + 0.5}] $pad_y $net_right
+    foreach x [list $first $second] gate $gates {
+        via1 $x $gate_y
+        rect m2 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] $gate_y
+        set input_x($gate) $x
+    }
+}
+
+# Reference EN switch
+# The wider device is set 0.3 um higher than the others so that its gate contact clears the
+# substrate tap below it, and its pads still cover the pad row.
+set x0 $hysteresis_left
+set first [expr {$x0 + 1.5}]
+set channel_y [expr {$pad_y + 0.3}]
+set wide_gate_y [expr {$channel_y - 0.845}]
+place $wide_n xmenref $first [expr {$channel_y - 0.155}]
+rect m1 [expr {$first + 0.105}] [expr {$pad_y - 0.15}] [expr {$x0 + 2.66}] [expr {$pad_y + 0.15}]
+rect m1 [expr {$first - 0.66}] [expr {$pad_y - 0.16}] [expr {$first - 0.105}] [expr {$pad_y + 0.16}]
+bus_drop [expr {$first - 0.5}] $pad_y IDAC
+bus_drop [expr {$x0 + 2.5}] $pad_y refdrain
+via1 $first $wide_gate_y
+rect m2 [expr {$first - 0.15}] -0.2 [expr {$first + 0.15}] $wide_gate_y
+via2 $first 0.0
+via2 $input_x(EN) 0.0
+rect m3 [expr {$first - 0.2}] -0.2 [expr {$input_x(EN) + 0.2}] 0.2
+
 # RAILS
 # IDAC and the outputs are taken to the left edge for the level above
 foreach net {OUTN OUTP} {
-    rect m3 $ring_left [expr {$rail_y($net) - 0.25}] [expr {$slices_right - 0.5}] [expr {$rail_y($net) + 0.25}]
+    rect m3 [expr {$slice_left - 2.0 - $slice_width + 0.5}] [expr {$rail_y($net) - 0.25}] [expr {$slices_right - 0.5}] [expr {$rail_y($net) + 0.25}]
 }
 lappend bus_x(IDAC) [expr {$ring_left + 0.2}]
 foreach net $bus_order {
@@ -458,6 +551,12 @@ foreach net {OUTP OUTN} {
     incr index
 }
 pin IDAC metal3 12 $ring_left [expr {$bus_y(IDAC) - 0.2}] [expr {$ring_left + 1.0}] [expr {$bus_y(IDAC) + 0.2}]
+set index 13
+foreach input {EN DEC HA HB HC} {
+    set x $input_x($input)
+    pin $input metal2 $index [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] -0.3
+    incr index
+}
 
 # OUTPUT
 select top cell
