@@ -1,19 +1,25 @@
 // Offset calibration of the elmcal comparator by successive approximation with majority votes.
-module elmcal_cal (
-    input  logic       clk,      // falling strobe edge (STROBEB)
-    input  logic       rst_n,    // asynchronous, active low
-    input  logic       dec,      // latch decision, held by the SR latch
-    input  logic       fclk,     // filter clock, asynchronous to the strobe
+module elmcal_cal #(
+    parameter int unsigned WakeStrobes = 10   // strobes after the synchronised EN rise before a search may start, at least 1
+) (
+    input  logic       clk,           // falling strobe edge (STROBEB)
+    input  logic       rst_n,         // asynchronous, active low
+    input  logic       dec,           // latch decision, held by the SR latch
+    input  logic       fclk,          // filter clock, asynchronous to the strobe
+    input  logic       en,            // asynchronous, low for power-down
+    input  logic [1:0] hyst,          // static hysteresis setting
     output logic [5:0] trim,
     output logic       cal,
     output logic       done,
-    output logic       slow      // filter range for a slow FCLK
+    output logic       slow,          // filter range for a slow FCLK
+    output logic [2:0] hyst_groups    // hysteresis group enables to the DAC
 );
 
     localparam int unsigned SettleStrobes = 2;
     localparam int unsigned Votes = 7;
     localparam int unsigned SlowPeriod = 24;   // strobes in an FCLK period from which the range is slow
     localparam int unsigned FastPeriod = 16;   // strobes in an FCLK period up to which the range is fast
+    localparam int unsigned WakeBits = $clog2(WakeStrobes + 1);
 
     typedef enum logic [1:0] {
         Idle,
@@ -32,6 +38,36 @@ module elmcal_cal (
     end
 
     assign rst_sync_n = rst_pipe[1];
+
+    // WAKE COUNT
+    // EN low clears the synchroniser at once, so the part is asleep even with the strobe stopped.
+    // A reset with EN high leaves the part awake, because the bias has run through the reset, and
+    // a calibration after the release starts at once. EN low outranks the reset, so EN and RST_N
+    // rising together still wait for the wake count.
+    logic [1:0]          en_pipe;
+    logic                en_sync;
+    logic [WakeBits-1:0] wake_count;
+    logic                awake;
+
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) en_pipe <= 2'b00;
+        else     en_pipe <= {en_pipe[0], 1'b1};
+    end
+
+    assign en_sync = en_pipe[1];
+
+    always_ff @(posedge clk or negedge en_sync) begin
+        if (!en_sync) begin
+            wake_count <= '0;
+            awake      <= 1'b0;
+        end else if (!rst_sync_n) begin
+            wake_count <= WakeBits'(WakeStrobes - 1);
+            awake      <= 1'b1;
+        end else if (!awake) begin
+            if (wake_count == WakeBits'(WakeStrobes - 1)) awake <= 1'b1;
+            else wake_count <= wake_count + 1'b1;
+        end
+    end
 
     // FILTER RANGE
     // The strobes between two rising edges of the synchronised FCLK pick the filter's range: 10 at
@@ -81,12 +117,19 @@ module elmcal_cal (
             bit_index <= 3'd5;
             strobe    <= '0;
             ones      <= '0;
+        end else if (!awake && state != Finished) begin
+            // asleep or waking: back to Idle with the reset code, and no vote counted
+            state <= Idle;
+            trim  <= 6'b100000;
+            cal   <= 1'b0;
         end else begin
             case (state)
                 Idle: begin
-                    cal    <= 1'b1;
-                    strobe <= '0;
-                    state  <= Settle;
+                    cal       <= 1'b1;
+                    bit_index <= 3'd5;
+                    strobe    <= '0;
+                    ones      <= '0;
+                    state     <= Settle;
                 end
 
                 Settle: begin
@@ -126,5 +169,11 @@ module elmcal_cal (
             endcase
         end
     end
+
+    // HYSTERESIS GROUPS
+    // Setting 1 enables group A, 2 adds B, 3 adds C. Nothing before DONE, so neither the
+    // pre-trim reading nor the search sees the hysteresis. Both terms are register outputs and
+    // hyst is static, so the enables do not glitch, and EN low drops them without a strobe.
+    assign hyst_groups = (done && awake) ? {hyst == 2'd3, hyst[1], hyst != 2'd0} : 3'b000;
 
 endmodule

@@ -2,26 +2,30 @@
 `timescale 1ns / 1ps
 
 module elmcal_cal_cosim (
-    input  logic [3:0] in,    // clk rst_n dec fclk
-    output logic [8:0] out    // trim[5:0] cal done slow
+    input  logic [6:0]  in,    // clk rst_n dec fclk en hyst[1] hyst[0]
+    output logic [11:0] out    // trim[5:0] cal done slow hyst_groups[2:0]
 );
 
     logic [5:0] trim;
     logic       cal;
     logic       done;
     logic       slow;
+    logic [2:0] hyst_groups;
 
     elmcal_cal calibration (
-        .clk  (in[3]),
-        .rst_n(in[2]),
-        .dec  (in[1]),
-        .fclk (in[0]),
-        .trim (trim),
-        .cal  (cal),
-        .done (done),
-        .slow (slow)
+        .clk        (in[6]),
+        .rst_n      (in[5]),
+        .dec        (in[4]),
+        .fclk       (in[3]),
+        .en         (in[2]),
+        .hyst       (in[1:0]),
+        .trim       (trim),
+        .cal        (cal),
+        .done       (done),
+        .slow       (slow),
+        .hyst_groups(hyst_groups)
     );
 
-    assign out = {trim, cal, done, slow};
+    assign out = {trim, cal, done, slow, hyst_groups};
 
 endmodule

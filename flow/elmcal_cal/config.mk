@@ -20,6 +20,6 @@ export HOLD_SLACK_MARGIN = 0.2
 
 # FLOORPLAN
 # core edges on the site grid (0.46 by 2.72 um)
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+export DIE_AREA = 0 0 68 68
+export CORE_AREA = 5.52 5.44 62.1 62.56
 export PLACE_DENSITY = 0.5

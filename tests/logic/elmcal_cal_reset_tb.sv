@@ -14,20 +14,26 @@ module elmcal_cal_reset_tb;
     logic       rst_n = 1'bx;
     logic       dec = 1'bx;
     logic       fclk = 1'bx;
+    logic       en = 1'bx;
+    logic [1:0] hyst = 2'bxx;
     logic [5:0] trim;
     logic       cal;
     logic       done;
     logic       slow;
+    logic [2:0] hyst_groups;
 
     elmcal_cal dut (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .dec  (dec),
-        .fclk (fclk),
-        .trim (trim),
-        .cal  (cal),
-        .done (done),
-        .slow (slow)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .dec        (dec),
+        .fclk       (fclk),
+        .en         (en),
+        .hyst       (hyst),
+        .trim       (trim),
+        .cal        (cal),
+        .done       (done),
+        .slow       (slow),
+        .hyst_groups(hyst_groups)
     );
 
     always #50 clk = ~clk;
@@ -46,11 +52,11 @@ module elmcal_cal_reset_tb;
     int unknowns = 0;
 
     task automatic sample(input string where);
-        if (armed && (^{trim, cal, done, slow}) === 1'bx) begin
+        if (armed && (^{trim, cal, done, slow, hyst_groups}) === 1'bx) begin
             unknowns++;
             if (unknowns <= MessageLimit)
-                $display("unknown output %s at %0t: trim %b cal %b done %b slow %b", where, $realtime,
-                         trim, cal, done, slow);
+                $display("unknown output %s at %0t: trim %b cal %b done %b slow %b groups %b", where,
+                         $realtime, trim, cal, done, slow, hyst_groups);
         end
     endtask
 
@@ -59,7 +65,7 @@ module elmcal_cal_reset_tb;
         sample(clk ? "after the rising edge" : "after the falling edge");
     end
 
-    always @(trim or cal or done or slow) sample("on an output change");
+    always @(trim or cal or done or slow or hyst_groups) sample("on an output change");
 
     // DECISIONS
     // A 16-bit Fibonacci LFSR gives the pattern. One decision in eight is left unknown, as from a
@@ -77,6 +83,21 @@ module elmcal_cal_reset_tb;
     // SEQUENCE
     int edge_index;
 
+    task automatic wait_done(input string after, input int last_edge);
+        edge_index = -1;
+        while (done !== 1'b1 && edge_index < last_edge) begin
+            @(posedge clk);
+            edge_index++;
+            #1;
+        end
+        if (done !== 1'b1) begin
+            $display("unknowns = %0d", unknowns);
+            $fatal(1, "done not high after edge %0d from %s", last_edge, after);
+        end
+        $display("done high after edge %0d from %s, trim %b, groups %b", edge_index, after, trim,
+                 hyst_groups);
+    endtask
+
     initial begin
         $timeformat(-9, 0, " ns", 0);
 
@@ -88,29 +109,39 @@ module elmcal_cal_reset_tb;
         armed = 1'b1;
         sample("1 ns after rst_n fell");
 
-        #(MinResetNs - 1);
+        // EN settles high during the reset, and the setting only at the release
+        #20;
+        en = 1'b1;
+        #(MinResetNs - 21);
         @(posedge clk);
         #30;
         rst_n = 1'b1;
+        hyst = 2'd3;
         deciding = 1'b1;
         fclk_running = 1'b1;
         sample("at the release");
 
-        edge_index = -1;
-        while (done !== 1'b1 && edge_index < LastDoneEdge) begin
-            @(posedge clk);
-            edge_index++;
-            #1;
-        end
-        if (done !== 1'b1) begin
-            $display("unknowns = %0d", unknowns);
-            $fatal(1, "done not high after edge %0d, so the run after done is not covered", LastDoneEdge);
-        end
-        $display("done high after edge %0d, trim %b", edge_index, trim);
-
+        wait_done("the release", LastDoneEdge);
         repeat (HoldEdges) @(posedge clk);
         #60;
         $display("slow %b with FCLK at 40 strobes a period", slow);
+
+        // power-down after DONE, then a reset with EN low that outlasts the release
+        en = 1'b0;
+        #1;
+        sample("1 ns after en fell");
+        repeat (10) @(posedge clk);
+        #25;
+        rst_n = 1'b0;
+        #(MinResetNs);
+        @(posedge clk);
+        #30;
+        rst_n = 1'b1;
+        repeat (20) @(posedge clk);
+        #40;
+        en = 1'b1;
+        wait_done("the rise of EN", LastDoneEdge + dut.WakeStrobes);
+        repeat (HoldEdges) @(posedge clk);
 
         $display("unknowns = %0d", unknowns);
         $finish;
