@@ -31,7 +31,7 @@ vsetting setting 0 {hyst}
 xbias vdd 0 ipre idac elmcal_bias
 xpreamp vdd 0 inp vref cal calb outp outn ipre elmcal_preamp
 xtrimdac vdd 0 t0 t1 t2 t3 t4 t5 cal outp outn idac vdd dec ha hb hc elmcal_trimdac
-xlatch vdd 0 outp outn strobe out outb strobeb ipre elmcal_latch
+xlatch vdd 0 outp outn strobe out outb strobeb ipre vdd elmcal_latch
 cout out 0 20f
 
 .control
