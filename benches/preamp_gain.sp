@@ -14,8 +14,8 @@ vcal cal 0 0
 vcalb calb 0 {vdd}
 
 .include cells/elmcal_bias.spice
-xbias vdd 0 ipre idac elmcal_bias
-xpreamp vdd 0 inp inn cal calb outp outn ipre elmcal_preamp
+xbias vdd 0 ipre idac vdd elmcal_bias
+xpreamp vdd 0 inp inn cal calb outp outn ipre vdd elmcal_preamp
 coutp outp 0 30f
 coutn outn 0 30f
 rdac idac 0 1k

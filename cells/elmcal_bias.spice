@@ -1,4 +1,4 @@
-.subckt elmcal_bias VDD VSS IPRE IDAC
+.subckt elmcal_bias VDD VSS IPRE IDAC EN
 
 * NMOS CORE
 xmn_diode ngate ngate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 10 keeps 0.5 uA in weak inversion and VGS low at ss_cold
@@ -41,12 +41,22 @@ xmq_bias pcas pcas cas_bias VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 xmn_bias pcas ngate VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the diode, 0.25 uA
 
 * START-UP
-xms_pull0 kick VSS pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, about 0.55 uA at tt, fast enough on kick's drawn wiring for the 1 us budget
-xms_pull1 pull VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
+xms_pull0 kick enb pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series, about 0.55 uA at tt, fast enough on kick's drawn wiring for the 1 us budget
+xms_pull1 pull enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up, both gates on ENB so that power-down cuts it
 xms_sense0 kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the diode
 xms_sense1 kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second copy, twice the core current beats the pull-up at every corner
 xms_kick pgate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, still tens of uA while kick is high
 xms_kickcas pcas kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same, the cascodes block the kick unless pcas comes down too
+
+* POWER DOWN
+* EN low holds both PMOS gate lines at VDD and ngate and kick at VSS, so every branch is off and
+* a rising EN restarts the bias from the zero-current state through the start-up leg.
+xmen_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local inverter for ENB
+xmen_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmoff_pgate pgate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only has to discharge the filter capacitor within the power-down
+xmoff_pcas pcas EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmoff_ngate ngate enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xmoff_kick kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the pull-up is already cut
 
 * FILTER
 xc_filter pgate VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, more cuts supply ripple further but slows start-up

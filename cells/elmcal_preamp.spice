@@ -1,4 +1,4 @@
-.subckt elmcal_preamp VDD VSS INP INN CAL CALB OUTP OUTN IPRE
+.subckt elmcal_preamp VDD VSS INP INN CAL CALB OUTP OUTN IPRE EN
 
 * CAL MUX
 * During calibration both gates sit on INN (VREF). The always-on gate on the INN side gives both
@@ -23,14 +23,21 @@ xm2d OUTP gaten tail VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 p
 
 * LOADS
 * Each load is four interdigitated strips in series, 66 kohm with their heads.
-xrlp1 VDD loadp1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6   $ gain 8 with the pair's gm
+xrlp1 loadtop loadp1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6   $ gain 8 with the pair's gm
 xrlp2 loadp1 loadp2 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
 xrlp3 loadp2 loadp3 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
 xrlp4 loadp3 OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
-xrln1 VDD loadn1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+xrln1 loadtop loadn1 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
 xrln2 loadn1 loadn2 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
 xrln3 loadn2 loadn3 VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
 xrln4 loadn3 OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=34.6
+
+* POWER DOWN
+* The tail stops with IPRE, but the DAC units would still draw their current through the loads
+* while the DAC's gate line holds its level. One switch feeds both loads, so its drop is common mode.
+xmen_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ local inverter for ENB
+xmen_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsupply loadtop enb VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ a few mV at the tail and DAC current, long enough to leak only tens of pA at ff_hot
 
 * TAIL
 * Twelve unit devices repeated so each draws its own mismatch, 1 uA each.
