@@ -48,7 +48,7 @@ vref vref 0 {vcm}
 vcal cal 0 0
 vcalb calb 0 {vdd}
 ipre vdd ipre 1u
-xpreamp vdd vss out vref cal calb outp outn ipre elmcal_preamp
+xpreamp vdd vss out vref cal calb outp outn ipre vdd elmcal_preamp
 
 .ic v(out)={vcm + 10m} v(xdut.sample1)={vcm + 10m} v(xdut.sample2)={vcm + 10m}
 + v(xdut.antialias1)={vcm + 10m} v(xdut.antialias2)={vcm + 10m}

@@ -25,9 +25,9 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 {vdd}
 
-xbias vdd 0 ipre idac elmcal_bias
-xpreamp vdd 0 inp vref cal calb outp outn ipre elmcal_preamp
-xtrimdac vdd 0 t0 t1 t2 t3 t4 t5 cal outp outn idac elmcal_trimdac
+xbias vdd 0 ipre idac vdd elmcal_bias
+xpreamp vdd 0 inp vref cal calb outp outn ipre vdd elmcal_preamp
+xtrimdac vdd 0 t0 t1 t2 t3 t4 t5 cal outp outn idac vdd 0 0 0 0 elmcal_trimdac
 xlatch vdd 0 outp outn strobe out outb strobeb ipre elmcal_latch
 cout out 0 20f
 cstrobeb strobeb 0 5f

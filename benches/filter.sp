@@ -33,8 +33,8 @@ xdut vdd vss in out fclk slow elmcal_scfilt
 vref vref 0 1.2
 vcal cal 0 0
 vcalb calb 0 {vdd}
-xbias vdd vss ipre idac elmcal_bias
-xpreamp vdd vss out vref cal calb outp outn ipre elmcal_preamp
+xbias vdd vss ipre idac vdd elmcal_bias
+xpreamp vdd vss out vref cal calb outp outn ipre vdd elmcal_preamp
 cidac idac vss 5f
 
 .ic v(out)=1.1 v(xdut.sample1)=1.1 v(xdut.sample2)=1.1

@@ -21,7 +21,7 @@ rstrobe strobe_src strobe 100
 * BIAS
 * IPRE and IDAC each run into the diode that the preamp and the DAC give them.
 .include cells/elmcal_bias.spice
-xbias vdd 0 ipre idac elmcal_bias
+xbias vdd 0 ipre idac vdd elmcal_bias
 xipre ipre ipre 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xidaca idac idac idac_mid 0 sky130_fd_pr__nfet_01v8 w=8.5 l=20 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ the DAC's 17 reference units as one, in series as there
 xidacb idac_mid idac 0 0 sky130_fd_pr__nfet_01v8 w=8.5 l=20 ad=2.465 as=2.465 pd=17.58 ps=17.58

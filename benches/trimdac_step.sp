@@ -18,7 +18,7 @@ vt3 t3 0 0
 vt4 t4 0 0
 vt5 t5 0 0
 
-xtrimdac vdd 0 t0 t1 t2 t3 t4 t5 cal outp outn idac elmcal_trimdac
+xtrimdac vdd 0 t0 t1 t2 t3 t4 t5 cal outp outn idac vdd 0 0 0 0 elmcal_trimdac
 
 .control
 * each op opens a new plot, so results are kept as variables
