@@ -53,12 +53,12 @@ rfclk fclk_src fclk 100
 rpin in_src pin 10k
 xfilter vdd 0 pin inp fclk slow vdd elmcal_scfilt
 
-xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd ha hb hc elmcal_core
+xcore vdd 0 inp vref strobe cal calb t0 t1 t2 t3 t4 t5 out strobeb vdd dacen ha hb hc elmcal_core
 * HYSTERESIS SETTING
 * 40 mV from strobe 121, after the residual staircase.
 vhyst hyst 0 pwl(0 0 {start + 12.05u} 0 {start + 12.051u} {vdd})
 
-xlogic vdd 0 strobeb rst_n out fclk vdd hyst hyst t0 t1 t2 t3 t4 t5 cal calb done slow ha hb hc elmcal_logic
+xlogic vdd 0 strobeb rst_n out fclk vdd hyst hyst t0 t1 t2 t3 t4 t5 cal calb done slow ha hb hc dacen elmcal_logic
 cout out 0 20f
 
 .control

@@ -7,7 +7,7 @@ UNIT = "sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 SWITCH_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 INVERTER_N = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 INVERTER_P = "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
-EN_SWITCH = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+HOLD_SWITCH = "sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 REFERENCE_UNITS = 17
 BITS = 6
 HYSTERESIS_GROUPS = {"a": 10, "b": 10, "c": 20}
@@ -36,13 +36,19 @@ def netlist():
         "* REFERENCE",
         f"* IDAC into {REFERENCE_UNITS} unit diodes sets the unit current to IDAC/{REFERENCE_UNITS}.",
         "* Every unit is two devices in series, because the kit's models stop at L = 20 um.",
-        "* With EN low the switch stops the diodes and IDAC holds its level on the gate line, so the",
-        "* units are biased again as soon as the switch closes.",
-        f"xmenref IDAC EN refdrain VSS {EN_SWITCH}   $ about 1 uA, a few mV across it",
     ]
     for index in range(REFERENCE_UNITS):
         comment = "   $ unit size, repeated so the reference averages 17 draws" if index == 0 else ""
-        lines += unit(f"xmref{index}", "refdrain", "IDAC", "VSS", comment)
+        lines += unit(f"xmref{index}", "IDAC", "IDAC", "VSS", comment)
+
+    lines += [
+        "",
+        "* HOLD",
+        "* The units' gates (unitgate) reach the reference through this switch. EN low opens it, and the",
+        "* units' gates keep their level through a power-down. EN comes from the logic about 1 us after",
+        "* the bias restarts, so the bias's start-up overshoot charges only the reference's own gates.",
+        f"xmhold IDAC EN unitgate VSS {HOLD_SWITCH}   $ carries no current, small charge on the gate line when it opens",
+    ]
 
     for bit in range(BITS):
         lines += ["", f"* BIT {bit}"]
@@ -60,7 +66,7 @@ def netlist():
             comment = ""
             if bit == 0:
                 comment = "   $ 2 x 20 um long for 2% matching at ss_cold and output resistance under supply steps"
-            lines += unit(f"xmu{bit}_{index}", f"steer{bit}", "IDAC", "VSS", comment)
+            lines += unit(f"xmu{bit}_{index}", f"steer{bit}", "unitgate", "VSS", comment)
 
     lines += [
         "",
@@ -72,8 +78,8 @@ def netlist():
     lines += inverter("invcb", "calb", "calbuf")
     lines.append(f"xmshp OUTP calb steerh VSS {SWITCH_N}")
     lines.append(f"xmshn OUTN calbuf steerh VSS {SWITCH_N}")
-    lines += unit("xmh1", "steerh", "IDAC", "halfmid", "   $ upper unit of the stack")
-    lines += unit("xmh2", "halfmid", "IDAC", "VSS")
+    lines += unit("xmh1", "steerh", "unitgate", "halfmid", "   $ upper unit of the stack")
+    lines += unit("xmh2", "halfmid", "unitgate", "VSS")
 
     lines += [
         "",
@@ -93,7 +99,7 @@ def netlist():
         lines.append(f"xmsy{group} hcommon H{group.upper()} hsteer{group} VSS {SWITCH_N}")
         for index in range(count):
             comment = "   $ unit size, so the weight follows the DAC step over corners" if index == 0 else ""
-            lines += unit(f"xmy{group}_{index}", f"hsteer{group}", "IDAC", "VSS", comment)
+            lines += unit(f"xmy{group}_{index}", f"hsteer{group}", "unitgate", "VSS", comment)
 
     lines += ["", ".ends elmcal_trimdac"]
     return "\n".join(lines) + "\n"

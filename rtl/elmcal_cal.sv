@@ -1,6 +1,7 @@
 // Offset calibration of the elmcal comparator by successive approximation with majority votes.
 module elmcal_cal #(
-    parameter int unsigned WakeStrobes = 10   // strobes after the synchronised EN rise before a search may start, at least 1
+    parameter int unsigned WakeStrobes = 8,     // strobes after the synchronised EN rise until the DAC and hysteresis return, at least 1
+    parameter int unsigned ChargeStrobes = 100  // strobes after it until a search may start, more than WakeStrobes
 ) (
     input  logic       clk,           // falling strobe edge (STROBEB)
     input  logic       rst_n,         // asynchronous, active low
@@ -12,14 +13,15 @@ module elmcal_cal #(
     output logic       cal,
     output logic       done,
     output logic       slow,          // filter range for a slow FCLK
-    output logic [2:0] hyst_groups    // hysteresis group enables to the DAC
+    output logic [2:0] hyst_groups,   // hysteresis group enables to the DAC
+    output logic       dac_enable     // closes the DAC's gate-line switch
 );
 
     localparam int unsigned SettleStrobes = 2;
     localparam int unsigned Votes = 7;
     localparam int unsigned SlowPeriod = 24;   // strobes in an FCLK period from which the range is slow
     localparam int unsigned FastPeriod = 16;   // strobes in an FCLK period up to which the range is fast
-    localparam int unsigned WakeBits = $clog2(WakeStrobes + 1);
+    localparam int unsigned WakeBits = $clog2(ChargeStrobes + 1);
 
     typedef enum logic [1:0] {
         Idle,
@@ -43,11 +45,14 @@ module elmcal_cal #(
     // EN low clears the synchroniser at once, so the part is asleep even with the strobe stopped.
     // A reset with EN high leaves the part awake, because the bias has run through the reset, and
     // a calibration after the release starts at once. EN low outranks the reset, so EN and RST_N
-    // rising together still wait for the wake count.
+    // rising together still wait for the wake count. The count runs on to ChargeStrobes, which a
+    // search waits for: a power-down that is long or began at power-up leaves the DAC's gate
+    // line discharged, and the bias's microamp takes microseconds to charge it.
     logic [1:0]          en_pipe;
     logic                en_sync;
     logic [WakeBits-1:0] wake_count;
     logic                awake;
+    logic                charged;
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) en_pipe <= 2'b00;
@@ -61,13 +66,16 @@ module elmcal_cal #(
             wake_count <= '0;
             awake      <= 1'b0;
         end else if (!rst_sync_n) begin
-            wake_count <= WakeBits'(WakeStrobes - 1);
+            wake_count <= WakeBits'(ChargeStrobes);
             awake      <= 1'b1;
-        end else if (!awake) begin
+        end else if (!charged) begin
             if (wake_count == WakeBits'(WakeStrobes - 1)) awake <= 1'b1;
-            else wake_count <= wake_count + 1'b1;
+            wake_count <= wake_count + 1'b1;
         end
     end
+
+    assign charged    = wake_count == WakeBits'(ChargeStrobes);
+    assign dac_enable = awake;
 
     // FILTER RANGE
     // The strobes between two rising edges of the synchronised FCLK pick the filter's range: 10 at
@@ -125,11 +133,13 @@ module elmcal_cal #(
         end else begin
             case (state)
                 Idle: begin
-                    cal       <= 1'b1;
-                    bit_index <= 3'd5;
-                    strobe    <= '0;
-                    ones      <= '0;
-                    state     <= Settle;
+                    if (charged) begin
+                        cal       <= 1'b1;
+                        bit_index <= 3'd5;
+                        strobe    <= '0;
+                        ones      <= '0;
+                        state     <= Settle;
+                    end
                 end
 
                 Settle: begin

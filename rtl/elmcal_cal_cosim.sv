@@ -3,7 +3,7 @@
 
 module elmcal_cal_cosim (
     input  logic [6:0]  in,    // clk rst_n dec fclk en hyst[1] hyst[0]
-    output logic [11:0] out    // trim[5:0] cal done slow hyst_groups[2:0]
+    output logic [12:0] out    // trim[5:0] cal done slow hyst_groups[2:0] dac_enable
 );
 
     logic [5:0] trim;
@@ -11,6 +11,7 @@ module elmcal_cal_cosim (
     logic       done;
     logic       slow;
     logic [2:0] hyst_groups;
+    logic       dac_enable;
 
     elmcal_cal calibration (
         .clk        (in[6]),
@@ -23,9 +24,10 @@ module elmcal_cal_cosim (
         .cal        (cal),
         .done       (done),
         .slow       (slow),
-        .hyst_groups(hyst_groups)
+        .hyst_groups(hyst_groups),
+        .dac_enable (dac_enable)
     );
 
-    assign out = {trim, cal, done, slow, hyst_groups};
+    assign out = {trim, cal, done, slow, hyst_groups, dac_enable};
 
 endmodule

@@ -21,6 +21,7 @@ module elmcal_cal_reset_tb;
     logic       done;
     logic       slow;
     logic [2:0] hyst_groups;
+    logic       dac_enable;
 
     elmcal_cal dut (
         .clk        (clk),
@@ -33,7 +34,8 @@ module elmcal_cal_reset_tb;
         .cal        (cal),
         .done       (done),
         .slow       (slow),
-        .hyst_groups(hyst_groups)
+        .hyst_groups(hyst_groups),
+        .dac_enable (dac_enable)
     );
 
     always #50 clk = ~clk;
@@ -140,7 +142,7 @@ module elmcal_cal_reset_tb;
         repeat (20) @(posedge clk);
         #40;
         en = 1'b1;
-        wait_done("the rise of EN", LastDoneEdge + dut.WakeStrobes);
+        wait_done("the rise of EN", LastDoneEdge + dut.ChargeStrobes);
         repeat (HoldEdges) @(posedge clk);
 
         $display("unknowns = %0d", unknowns);

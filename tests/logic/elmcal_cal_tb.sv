@@ -23,6 +23,7 @@ module elmcal_cal_tb;
     logic       done;
     logic       slow;
     logic [2:0] hyst_groups;
+    logic       dac_enable;
 
     elmcal_cal dut (
         .clk        (clk),
@@ -35,7 +36,8 @@ module elmcal_cal_tb;
         .cal        (cal),
         .done       (done),
         .slow       (slow),
-        .hyst_groups(hyst_groups)
+        .hyst_groups(hyst_groups),
+        .dac_enable (dac_enable)
     );
 
     always #50 clk = ~clk;
@@ -91,6 +93,7 @@ module elmcal_cal_tb;
 
     string       fields[$];
     int          wake_strobes = -1;  // the wake count that the case file assumes
+    int          charge_strobes = -1;  // the count before a search, likewise
 
     // CURRENT CASE
     string       name;
@@ -258,6 +261,12 @@ module elmcal_cal_tb;
                 read_power(path, line_number);
                 continue;
             end
+            if (first == "charge") begin
+                if (fields.size() != 2 || !is_integer(fields[1]) || integer_value(fields[1]) < 1)
+                    $fatal(1, "%s line %0d: charge takes one count of 1 or more", path, line_number);
+                charge_strobes = integer_value(fields[1]);
+                continue;
+            end
             if (first == "wake") begin
                 if (fields.size() != 2 || !is_integer(fields[1]) || integer_value(fields[1]) < 1)
                     $fatal(1, "%s line %0d: wake takes one count of 1 or more", path, line_number);
@@ -310,6 +319,7 @@ module elmcal_cal_tb;
         if (range_names.size() == 0) $fatal(1, "no range cases in %s", path);
         if (power_names.size() == 0) $fatal(1, "no power cases in %s", path);
         if (wake_strobes < 0) $fatal(1, "no wake count in %s", path);
+        if (charge_strobes < 0) $fatal(1, "no charge count in %s", path);
     endtask
 
     // EVENTS
@@ -548,12 +558,16 @@ module elmcal_cal_tb;
     // DECISIONS
     // The latch decides while STROBE is high, so DEC follows the code present at the falling
     // clock edge and is sampled on the next rising one. While EN is low the latch holds OUT low.
-    // From EN's rise until the wake count has run, the bias has not settled and every decision
-    // is inverted, so a logic that votes too early ends on a wrong code.
+    // From EN's rise until the charge count has run, the DAC's gate line may still be charging and
+    // every decision is inverted, so a logic that votes too early ends on a wrong code.
     always @(negedge clk) begin
         int   next_edge;
         logic level;
 
+        if (armed && en === 1'b0 && dac_enable !== 1'b0)
+            report_failure($sformatf("DAC enabled while EN is low"));
+        if (armed && hyst_groups !== 3'b000 && dac_enable !== 1'b1)
+            report_failure($sformatf("hysteresis enabled with the DAC's gate line held"));
         if (armed && unknown({trim, cal, done, slow, hyst_groups}))
             report_failure($sformatf("output unknown: trim %b cal %b done %b slow %b groups %b",
                                      trim, cal, done, slow, hyst_groups));
@@ -565,7 +579,7 @@ module elmcal_cal_tb;
             dec <= 1'b0;
         end else if (power_active) begin
             level = decisions[trim];
-            if (since_en_rise + 1 <= wake_strobes + 1) level = ~level;
+            if (since_en_rise + 1 <= charge_strobes + 1) level = ~level;
             dec <= en === 1'b1 ? level : 1'b0;
         end else if (final_run && next_edge == unknown_edge) begin
             dec <= 1'bx;
@@ -799,6 +813,9 @@ module elmcal_cal_tb;
         if (wake_strobes != dut.WakeStrobes)
             $fatal(1, "the cases assume a wake count of %0d strobes and the logic has %0d: run make cases",
                    wake_strobes, dut.WakeStrobes);
+        if (charge_strobes != dut.ChargeStrobes)
+            $fatal(1, "the cases assume a charge count of %0d strobes and the logic has %0d: run make cases",
+                   charge_strobes, dut.ChargeStrobes);
 
         // The ordinary cases take the hysteresis settings in turn. A setting is static, so it
         // changes only while rst_n is low.
