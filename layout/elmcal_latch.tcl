@@ -5,7 +5,8 @@ load elmcal_latch
 # The axis is x = 0. The left half carries the INP side (stagen, drainn, latchn, winn, state,
 # OUTB) and the right half is its mirror image. Rows from the bottom: input stage, VSS rail,
 # StrongARM NMOS, crossover channel, StrongARM PMOS, VDD rail, logic PMOS, logic channel,
-# logic NMOS, VSS rail. The loads stand in the outer columns.
+# logic NMOS, VSS rail, power-down NMOS, enb track, power-down PMOS, VDD rail. The loads stand
+# in the outer columns.
 set y_stage -3.75
 set y_rail_low -2.2
 set y_arm_n 0.0
@@ -14,8 +15,12 @@ set y_rail_vdd 4.9
 set y_logic_p 6.3
 set y_logic_n 10.0
 set y_rail_high 10.95
+set y_enable_n 11.9
+set y_enable_track 12.385
+set y_enable_pad 12.95
+set y_rail_enable 15.15
 set y_bottom -5.8
-set y_top 11.8
+set y_top 15.7
 set y_load 3.0
 set x_load 11.565
 set rail_end 7.5
@@ -155,6 +160,9 @@ set clock_p [device sky130_fd_pr__pfet_01v8 {w 0.63 l 0.15 botc 0}]
 set buffer_p [device sky130_fd_pr__pfet_01v8 {w 1.68 l 0.15 botc 0}]
 set logic_n [device sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 topc 0}]
 set buffer_n [device sky130_fd_pr__nfet_01v8 {w 0.84 l 0.15 topc 0}]
+set enable_n [device sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 botc 0}]
+set enable_p [device sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 topc 0}]
+set supply_p [device sky130_fd_pr__pfet_01v8 {w 1.26 l 0.15 topc 0}]
 
 # The snake's length per segment is set so that Magic extracts 100 um in all.
 set load_r [device sky130_fd_pr__res_high_po_0p35 {l 14.77 nx 7 snake 1}]
@@ -301,7 +309,7 @@ place $logic_n {xm1 xm1} -1.6 $n
 place $clock_p {xm4a xm4a} -0.5 $p
 place $clock_p {xm4b xm4b} 0.5 $p
 place $logic_n {xm3 xm3} 0 $n
-foreach x {-1.82 -0.72 0.72} {vwire m1 $x [expr {$p - 0.315}] $y_rail_vdd 0.23}
+vwire m1 -1.82 [expr {$p - 0.315}] $y_rail_vdd 0.23
 foreach x {-1.82 0.22} {vwire m1 $x [expr {$n + 0.21}] $y_rail_high 0.23}
 rect m1 -0.395 [expr {$p - 0.16}] 0.395 [expr {$p + 0.16}]
 via1 0 $p
@@ -340,6 +348,56 @@ foreach x {-6.68 6.68} {
     vwire m2 $x $p $y_top 0.26
 }
 
+# POWER-DOWN
+# The NMOS stand on the upper VSS rail with their pads on the enb track, the PMOS hang from a
+# VDD rail of their own. The clock driver's sources rise to clocksupply on metal2, clear of the
+# clock line on the axis.
+set n $y_enable_n
+set level $y_enable_track
+set pad $y_enable_pad
+set p_inverter [expr {$pad + 0.53}]
+set p_supply [expr {$pad + 0.95}]
+place $enable_n {xm38 xm38} -4.5 $n
+place $enable_n {xm40 xm40} -3.0 $n
+place $enable_n {xm37 xm37} -0.22 $n
+place $enable_p {xm39 xm39} -4.5 $p_inverter
+place $supply_p {xm36a xm36a} -0.5 $p_supply
+place $supply_p {xm36b xm36b} 0.5 $p_supply
+foreach x {-4.72 -3.22 -0.44} {vwire m1 $x $y_rail_high $n 0.23}
+vwire m1 -4.72 $p_inverter $y_rail_enable 0.23
+foreach x {-0.28 0.28} {vwire m1 $x $p_supply $y_rail_enable 0.23}
+
+# Clock and state down to their NMOS
+vwire m2 0 $y_logic_n $n
+via1 0 $n
+vwire m2 -2.78 $y_logic_n $n 0.26
+via1 -2.78 $n
+
+# clocksupply
+foreach x {-0.72 0.72} {
+    via1 $x $p
+    vwire m2 $x $p $p_supply
+    via1 $x $p_supply
+}
+hwire m2 $p_supply -0.72 0.72
+
+# EN inverter, its output jogging onto the enb track
+vwire li -4.5 $level $pad 0.17
+hwire m1 $pad -4.71 -4.29 0.23
+via1 -4.28 $n
+via1 -4.28 $p_inverter
+vwire m2 -4.28 $n $p_inverter 0.26
+hwire m2 $level -4.28 -3.8
+via1 -3.8 $level
+hwire m1 $level -5.2 -4.5 0.23
+via1 -5.2 $level
+vwire m2 -5.2 $level $y_top 0.26
+
+# enb track over the NMOS pads, up to the pads of the supply switch
+hwire m1 $level -3.8 0 0.23
+vwire m1 0 $level $pad 0.23
+rect m1 -0.645 [expr {$pad - 0.115}] 0.645 [expr {$pad + 0.115}]
+
 # CROSSOVERS
 # Each cross-coupled pair uses two parallel tracks of equal length, so the two nets differ
 # only by one track pitch in their taps.
@@ -360,12 +418,15 @@ foreach x {-3.0 6.9} {mcon $x $track(2)}
 
 # RAILS AND WELL
 rect nwell [expr {-$well_end}] 2.9 $well_end 7.9
-tap nsubdiff [expr {-$rail_end}] [expr {$y_rail_vdd - 0.25}] $rail_end [expr {$y_rail_vdd + 0.25}]
+rect nwell [expr {-$well_end}] 12.6 $well_end 15.6
+foreach y [list $y_rail_vdd $y_rail_enable] {
+    tap nsubdiff [expr {-$rail_end}] [expr {$y - 0.25}] $rail_end [expr {$y + 0.25}]
+    hwire m1 $y [expr {-$x_vdd_strap - 0.16}] [expr {$x_vdd_strap + 0.16}] 0.5
+}
 foreach y [list $y_rail_low $y_rail_high] {
     tap psubdiff [expr {-$rail_end}] [expr {$y - 0.25}] $rail_end [expr {$y + 0.25}]
     hwire m1 $y [expr {-$x_vss_strap - 0.16}] [expr {$x_vss_strap + 0.16}] 0.5
 }
-hwire m1 $y_rail_vdd [expr {-$x_vdd_strap - 0.16}] [expr {$x_vdd_strap + 0.16}] 0.5
 
 # LOADS
 # The snake ends at opposite corners, so the left copy is flipped to keep its stage end on
@@ -383,9 +444,10 @@ foreach side {-1 1} {
     }
     vwire m3 [expr {-$x_vss_strap}] $y_rail_low $y_rail_high 0.4
 
-    # Supply to the far end of the load
+    # Supply to the far end of the load and to the power-down rail
     via1 [expr {-$x_vdd_strap}] $y_rail_vdd
-    vwire m2 [expr {-$x_vdd_strap}] $y_rail_vdd 9.3
+    via1 [expr {-$x_vdd_strap}] $y_rail_enable
+    vwire m2 [expr {-$x_vdd_strap}] $y_rail_vdd $y_rail_enable
     hwire m2 9.3 [expr {-$x_vdd_strap}] [expr {-$top_end}]
     via1 [expr {-$top_end}] 9.3
     mcon [expr {-$top_end}] 9.3
@@ -423,6 +485,7 @@ pin OUT metal2 6 6.55 [expr {$y_top - 0.3}] 6.81 $y_top
 pin OUTB metal2 7 -6.81 [expr {$y_top - 0.3}] -6.55 $y_top
 pin STROBEB metal2 8 -1.51 [expr {$y_top - 0.3}] -1.25 $y_top
 pin IPRE metal2 9 -0.15 $y_bottom 0.15 [expr {$y_bottom + 0.3}]
+pin EN metal2 10 -5.33 [expr {$y_top - 0.3}] -5.07 $y_top
 
 # OUTPUT
 select top cell

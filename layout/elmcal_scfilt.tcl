@@ -5,8 +5,9 @@ load elmcal_scfilt
 # FLOOR PLAN
 # The anti-alias capacitors fill the lower left and the 3 x 3 capacitor array the lower right.
 # Above the array stand the sampling and sharing switches of each half, each over its own side,
-# then the phase generator and the range switches. The eight resistor snakes run along the top,
-# and their tracks to the blocks below pass over the top of the anti-alias capacitors.
+# then the phase generator, with the power-down inverter and supply switch at its right end, and
+# the range switches. The eight resistor snakes run along the top, and their tracks to the
+# blocks below pass over the top of the anti-alias capacitors.
 set width 100.0
 set rail_top 0.8
 
@@ -31,7 +32,7 @@ set antialias_track_y 27.95
 set vdd_low 28.45
 set vdd_high 29.25
 set well_x1 63.0
-set well_x2 89.0
+set well_x2 90.5
 set well_bottom 23.8
 set well_top 31.35
 
@@ -64,6 +65,8 @@ set track(delay1) 33.35
 set track(delay2) 33.85
 set vss_low 35.55
 set vss_high 36.35
+set supply_y 29.6              ;# phasesupply, between the VDD rail and the PMOS row
+set powerdown_nchannel 36.95   ;# xpd1 and xpd2, over the VSS rail
 
 # Range row: NMOS over the VSS rail, PMOS under its own VDD rail
 set range_npad_y 38.05
@@ -352,6 +355,7 @@ set columns {
     nor1a   9.35 nor   xnor1pa xnor1na local  0.22
     buf2   10.65 inv   xbuf2p  xbuf2n  local  0.22
     buf1   11.95 inv   xbuf1p  xbuf1n  clock  0.22
+    pd     13.25 inv   xpdp    xpdn    delay2 0.22
 }
 foreach {column offset kind pname nname input contact} $columns {
     set x [expr {$centre_x + $offset}]
@@ -407,10 +411,11 @@ set inverters {
     dl1b 1 delay1
     buf2 -1 clock
     buf1 -1 local
+    pd 1 nor
 }
 foreach {column side tracks} $inverters {
     set drain($column) [output $column $side $tracks]
-    to_vdd $column [expr {-$side}]
+    if {$column ni {ph1a ph2a}} {to_vdd $column [expr {-$side}]}
     to_vss $column [expr {-$side}]
 }
 
@@ -440,6 +445,7 @@ span $track(nor) $nor_join(nor2a) $column_x(ph2a)
 span $track(nor) $nor_join(nor1a) $column_x(ph1a)
 span $track(clock) $drain(buf2) $column_x(nor2a)
 hwire m1 $track(clock) [expr {$column_x(buf1) - 0.16}] $width 0.23
+hwire m1 $track(delay2) [expr {$column_x(pd) - 0.16}] $width 0.23
 span $track(delay1) $drain(dl1b) $column_x(nor2b)
 span $track(delay2) $drain(dl2b) $column_x(nor1b)
 span $track(local) $column_x(dl2b) $drain(dl2a)
@@ -454,6 +460,39 @@ span $track(phase) $drain(ph1b) $column_x(dl1a)
 foreach net {phase2_late phase2 phase2_b phase1_b phase1 phase1_late} {
     via2 $riser($net) $riser_top
 }
+
+# POWER-DOWN
+# The first inverters of both phase drivers take their supply from a bar under their sources,
+# fed on metal2 by xpds at the right end of the generator. xpd1 and xpd2 stand over the VSS
+# rail on the drain lines of those inverters, so the two phases see the same extra load.
+set left [contact_x ph2a 1]
+set right [contact_x ph1a -1]
+foreach x [list $left $right] {vwire m1 $x $supply_y $pchannel(ph2a) 0.23}
+hwire m1 $supply_y $left $right 0.23
+set middle [expr {($left + $right) / 2}]
+via1 $middle $supply_y
+set supply_x [expr {$column_x(pd) + 1.3}]
+set supply_channel [expr {$ppad_y - 0.74}]
+put $nor_p xpds $supply_x $supply_channel
+pad_area $supply_x $ppad_y 1
+vwire m1 [expr {$supply_x + 0.22}] [expr {$vdd_high - 0.1}] $supply_channel 0.23
+via1 [expr {$supply_x - 0.22}] $supply_y
+hwire m2 $supply_y $middle [expr {$supply_x - 0.22}]
+
+# powerdown to the gate of xpds, and along the top of the VSS rail to xpd1 and xpd2
+vwire li $supply_x $ppad_y $track(nor) 0.17
+mcon $supply_x $track(nor)
+span $track(nor) $drain(pd) $supply_x
+set gate_y [expr {$powerdown_nchannel + 0.485}]
+foreach {column name} {ph2a xpd2 ph1a xpd1} {
+    put $slow_n $name $column_x($column) $powerdown_nchannel
+    vwire m1 [expr {2 * $column_x($column) - $drain($column)}] [expr {$vss_high - 0.1}] $powerdown_nchannel 0.23
+    via1 $drain($column) $powerdown_nchannel
+    vwire m2 $drain($column) $nchannel_y $powerdown_nchannel
+}
+hwire m1 $gate_y [expr {$column_x(ph2a) - 0.145}] [expr {$drain(pd) + 0.16}] 0.23
+via1 $drain(pd) $gate_y
+vwire m2 $drain(pd) $nchannel_y $gate_y
 
 # RANGE ROW
 # Each range switch is an NMOS under a low-Vt PMOS with their tap sides aligned on the left.
@@ -565,6 +604,7 @@ pin IN metal1 3 0 [expr {$terminal_y - 0.15}] 0.6 [expr {$terminal_y + 0.15}]
 pin OUT metal4 4 [expr {$width - 0.6}] [expr {$out_y - 0.3}] $width [expr {$out_y + 0.3}]
 pin FCLK metal1 5 [expr {$width - 0.6}] [expr {$track(clock) - 0.115}] $width [expr {$track(clock) + 0.115}]
 pin SLOW metal1 6 [expr {$width - 0.6}] [expr {$slow_track_y - 0.115}] $width [expr {$slow_track_y + 0.115}]
+pin EN metal1 7 [expr {$width - 0.6}] [expr {$track(delay2) - 0.115}] $width [expr {$track(delay2) + 0.115}]
 
 # Inner nets that the benches probe or set by .ic
 foreach {name layer x y} [list \
