@@ -9,7 +9,8 @@ elmcal wake-up from power-down, time from EN's rise to the first of 20 right dec
 * uncorrected offset would give wrong, so a DAC or bias that has not woken reads wrong.
 
 .param vcm=1.2
-.param offset_steps=28
+.param offset_steps=24
+.csparam offset_steps={offset_steps}
 .param fclk=1e6
 .csparam toff=6u
 .csparam ton=16u
@@ -39,9 +40,9 @@ ven en_src 0 pwl(0 {vdd} 6u {vdd} 6.001u 0 16u 0 16.001u {vdd})
 ren en_src en 1k
 
 * PIN
-* final is +1 when the pin ends above VREF. A high code means the injected offset lowered the
-* threshold, so the pin ends below VREF there, where an unwoken DAC reads high.
-.param final={offset_steps > 0 ? -1 : 1}
+* final is +1 when the pin ends above VREF. A positive offset raises the threshold and the
+* calibration lands near code 0, so the pin ends above VREF there, where an unwoken DAC reads low.
+.param final={offset_steps > 0 ? 1 : -1}
 vpin pin_src 0 pwl(0 {vcm - 95m*final} 6.2u {vcm - 95m*final} 6.201u {vcm + 5m*final})
 rpin pin_src pin 10k
 
@@ -67,7 +68,7 @@ finject outp outn vipre {offset_steps/17}
 
 .control
 set xtrtol=5
-save v(vdd) v(out) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(filtered)
+save v(vdd) v(out) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(filtered) v(vref)
 tran 10n $&tstop
 
 meas tran supply find v(vdd) at=1n
@@ -102,13 +103,14 @@ end
 
 * the pin's filtered level at EN's rise, against its final level
 meas tran level_on find v(filtered) at=$&ton
-let tracking_mv = 1000*(level_on - vcm)
+meas tran reference find v(vref) at=$&ton
+let tracking_mv = 1000*(level_on - reference)
 echo "filtered_at_wake_mv = $&tracking_mv"
 
 * first strobe of 20 right decisions after EN's rise
-let final = 1
+let final = 0
 if offset_steps gt 0
-  let final = 0
+  let final = 1
 end
 let run = 0
 let first = -1
