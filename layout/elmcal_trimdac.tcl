@@ -208,7 +208,7 @@ foreach group $groups {
 
 proc drain_net {kind} {
     switch -- $kind {
-        R {return refdrain}
+        R {return IDAC}
         H {return steerh}
         L {return halfmid}
         D {return ""}
@@ -231,7 +231,7 @@ proc slot_devices {column} {
 # CHANNELS
 # The channel right of grid column c carries the drains of column c and the sources of
 # column c + 1 on metal2 tracks, then a VSS track and a substrate tap strip.
-set track_order {refdrain steer5 steer4 steer3 steer2 steer1 steer0 steerh hsteera hsteerb hsteerc halfmid}
+set track_order {IDAC steer5 steer4 steer3 steer2 steer1 steer0 steerh hsteera hsteerb hsteerc halfmid}
 set column_left(0) $array_left
 for {set column 0} {$column < $columns - 1} {incr column} {
     set nets {}
@@ -326,7 +326,13 @@ for {set row 0} {$row < $rows} {incr row} {
         via1 $x $middle
         lappend track_rows($column,$net) $middle
 
-        # Gates to the IDAC lines over the column
+        # The two gate lines split here. A reference unit is strapped on metal1 into a diode on
+        # IDAC, and every other unit's gates go to the unitgate lines over the column.
+        if {$kind eq "R"} {
+            rect m1 [expr {$left + 20.2}] [expr {$bottom + 1.1}] [expr {$right + 0.4}] [expr {$bottom + 1.33}]
+            rect m1 [expr {$right + 20.13}] [expr {$bottom + 0.44}] [expr {$right + 20.55}] [expr {$bottom + 1.33}]
+            continue
+        }
         via1 [expr {$left + 10.29}] [expr {$bottom + 1.215}]
         via1 [expr {$right + 10.29}] [expr {$bottom + 1.215}]
         lappend gate_rows($column) [expr {$bottom + 1.215}]
@@ -334,9 +340,9 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 
 # BUS
-# One metal3 line for each net below the ring. IDAC is on top so that the gate lines stop
+# One metal3 line for each net below the ring. The gate lines are on top so that they stop
 # before the slices' verticals start.
-set bus_order {hsteer hcommon hsteera hsteerb hsteerc refdrain halfmid steerh steer0 steer1 steer2 steer3 steer4 steer5 IDAC}
+set bus_order {hsteer hcommon hsteera hsteerb hsteerc halfmid steerh steer0 steer1 steer2 steer3 steer4 steer5 IDAC unitgate}
 set index 0
 foreach net $bus_order {
     set bus_y($net) [expr {$bus_bottom + $bus_pitch * $index}]
@@ -374,9 +380,9 @@ for {set column 1} {$column < $columns - 1} {incr column} {
     set top [tcl::mathfunc::max {*}$gate_rows($column)]
     foreach device {0 1} {
         set x [expr {$column_left($column) + $device_pitch * $device + 10.29}]
-        rect m2 [expr {$x - 0.15}] [expr {$bus_y(IDAC) - 0.2}] [expr {$x + 0.15}] [expr {$top + 0.16}]
-        via2 $x $bus_y(IDAC)
-        lappend bus_x(IDAC) $x
+        rect m2 [expr {$x - 0.15}] [expr {$bus_y(unitgate) - 0.2}] [expr {$x + 0.15}] [expr {$top + 0.16}]
+        via2 $x $bus_y(unitgate)
+        lappend bus_x(unitgate) $x
     }
 }
 
@@ -384,7 +390,7 @@ for {set column 1} {$column < $columns - 1} {incr column} {
 # One slice per steering pair with its two inverters, bits 0 to 5 then the half unit, and the
 # hysteresis pair driven by DEC to the left of bit 0. The left switch takes the first
 # inverter's output and the right switch the second's. Further left, clear of the ground
-# strap to the ring, are the switches of the hysteresis groups and the reference's EN switch.
+# strap to the ring, are the switches of the hysteresis groups and the hold switch.
 set slices_right [expr {$slice_left + 7 * $slice_width}]
 set hysteresis_left [expr {$slice_left - 2.0 - 4 * $slice_width}]
 set rail_y(OUTN) 6.65
@@ -497,18 +503,18 @@ foreach {slice names nets gates} {
     }
 }
 
-# Reference EN switch
+# Hold switch
 # The wider device is set 0.3 um higher than the others so that its gate contact clears the
 # substrate tap below it, and its pads still cover the pad row.
 set x0 $hysteresis_left
 set first [expr {$x0 + 1.5}]
 set channel_y [expr {$pad_y + 0.3}]
 set wide_gate_y [expr {$channel_y - 0.845}]
-place $wide_n xmenref $first [expr {$channel_y - 0.155}]
+place $wide_n xmhold $first [expr {$channel_y - 0.155}]
 rect m1 [expr {$first + 0.105}] [expr {$pad_y - 0.15}] [expr {$x0 + 2.66}] [expr {$pad_y + 0.15}]
 rect m1 [expr {$first - 0.66}] [expr {$pad_y - 0.16}] [expr {$first - 0.105}] [expr {$pad_y + 0.16}]
 bus_drop [expr {$first - 0.5}] $pad_y IDAC
-bus_drop [expr {$x0 + 2.5}] $pad_y refdrain
+bus_drop [expr {$x0 + 2.5}] $pad_y unitgate
 via1 $first $wide_gate_y
 rect m2 [expr {$first - 0.15}] -0.2 [expr {$first + 0.15}] $wide_gate_y
 via2 $first 0.0
