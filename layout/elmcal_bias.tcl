@@ -8,6 +8,8 @@ load elmcal_bias
 # row, the unit row and the VDD rail. The bias column and the filter capacitor follow the
 # units. The start-up leg is kept together at the right end, the sense pair and the kick pair
 # under the pull-up pair, because every femtofarad on kick delays the start from zero current.
+# The power-down pull-downs stand right of the kick pair, and the three EN-gated PMOS devices
+# and the ENB inverter fill the right end.
 set width 78.4
 set rail_low_top 0.8
 set rail_mid_bottom 8.4
@@ -65,6 +67,9 @@ set cascode_p [transistor sky130_fd_pr__pfet_01v8_lvt {w 4 l 1 topc 0}]
 set bias_p [transistor sky130_fd_pr__pfet_01v8_lvt {w 0.42 l 8 topc 0}]
 set pull_high [transistor sky130_fd_pr__pfet_01v8 {w 0.42 l 10 topc 0}]
 set pull_low [transistor sky130_fd_pr__pfet_01v8 {w 0.42 l 10 botc 0}]
+set off_n [transistor sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 botc 0}]
+set off_p [transistor sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 topc 0}]
+set inverter_p [transistor sky130_fd_pr__pfet_01v8 {w 0.84 l 0.15 topc 0}]
 set segment [device sky130_fd_pr__res_high_po_0p69 {l 70.25}]
 set filter_c [device sky130_fd_pr__cap_mim_m3_1 {w 8 l 8}]
 
@@ -307,17 +312,15 @@ vwire m3 $sense_x $kick_join_y $pull_low_y 0.3
 via2 $sense_x $pull_low_y
 via1 $sense_x $pull_low_y
 
-# Pull-up gates to VSS, source to VDD
+# Pull-up gates to ENB, source to VDD
 rect m1 [expr {$pull_x - 4.98}] [expr {$pull_low_y + 0.415}] [expr {$pull_x + 4.98}] [expr {$pull_high_y - 0.415}]
 vwire m1 [expr {$pull_x - 5.145}] [expr {$pull_high_y + 0.1}] [expr {$vdd_rail_bottom + 0.1}] 0.23
 via1 [expr {$pull_x + 5.145}] $pull_high_y
 via1 [expr {$pull_x + 5.145}] $pull_low_y
 vwire m2 [expr {$pull_x + 5.145}] $pull_low_y $pull_high_y
 set pull_gate_y [expr {($pull_low_y + $pull_high_y) / 2}]
-set pull_vss_x [expr {$pull_x + 3.0}]
-via1 $pull_vss_x $pull_gate_y
-vwire m2 $pull_vss_x [expr {$rail_mid_bottom + 0.5}] $pull_gate_y
-via1 $pull_vss_x [expr {$rail_mid_bottom + 0.5}]
+set enb_x [expr {$pull_x + 3.0}]
+via1 $enb_x $pull_gate_y
 
 # KICK DRAINS
 # The start-up leg's only joins to pgate and pcas
@@ -331,11 +334,84 @@ via2 $kick_pgate_x $track(pgate)
 via2 $kick_pcas_x $pcas_bus_y
 via1 $kick_pcas_x $pcas_bus_y
 
+# POWER DOWN
+# The pull-downs on ngate and kick hang from the pull-ups' ENB line. The PMOS devices have their
+# gate pads on one EN bar, sources up to the rail and drains down to pgate, pcas and enb.
+set off_n_y 15.0
+set off_kick_x 64.4
+set off_ngate_x 66.0
+set off_p_y 29.5
+set off_pgate_x 69.5
+set off_pcas_x 71.5
+set inverter_x 73.5
+set inverter_n_y 18.5
+set en_bar_y [expr {$off_p_y - 0.53}]
+set en_y 24.0
+
+put $off_n xmoff_kick $off_kick_x $off_n_y
+put $off_n xmoff_ngate $off_ngate_x $off_n_y
+put $off_p xmoff_pgate $off_pgate_x $off_p_y
+put $off_p xmoff_pcas $off_pcas_x $off_p_y
+put $inverter_p xmen_p $inverter_x [expr {$off_p_y + 0.21}]
+put $off_n xmen_n $inverter_x $inverter_n_y
+
+# Sources
+foreach {x y} [list [expr {$off_kick_x + 0.22}] $off_n_y [expr {$off_ngate_x - 0.22}] $off_n_y [expr {$inverter_x + 0.22}] $inverter_n_y] {
+    vwire m1 $x [expr {$rail_mid_top - 0.1}] $y 0.23
+}
+foreach x [list $off_pgate_x $off_pcas_x $inverter_x] {
+    vwire m1 [expr {$x + 0.22}] $off_p_y [expr {$vdd_rail_bottom + 0.1}] 0.23
+}
+
+# ENB down to the pull-down gates and across to the inverter on metal3
+rect m1 [expr {$off_kick_x - 0.145}] [expr {$off_n_y + 0.37}] [expr {$off_ngate_x + 0.145}] [expr {$off_n_y + 0.6}]
+vwire m2 $enb_x [expr {$off_n_y + 0.485}] $pull_gate_y
+via1 $enb_x [expr {$off_n_y + 0.485}]
+via2 $enb_x $pull_gate_y
+hwire m3 $pull_gate_y $enb_x [expr {$inverter_x - 0.22}] 0.3
+via2 [expr {$inverter_x - 0.22}] $pull_gate_y
+
+# Inverter drains on metal2, gates on metal1 from the EN bar
+set inverter_drain [expr {$inverter_x - 0.22}]
+via1 $inverter_drain $inverter_n_y
+via1 $inverter_drain [expr {$off_p_y + 0.21}]
+vwire m2 $inverter_drain $inverter_n_y [expr {$off_p_y + 0.21}]
+rect m1 [expr {$off_pgate_x - 0.145}] [expr {$en_bar_y - 0.115}] [expr {$inverter_x + 0.145}] [expr {$en_bar_y + 0.115}]
+vwire m1 $inverter_x [expr {$inverter_n_y + 0.37}] $en_bar_y 0.29
+hwire m1 $en_y $inverter_x $width 0.3
+
+# Kick, ngate, pgate and pcas drains, pgate on metal3 over the ENB line
+set drain [expr {$off_kick_x - 0.22}]
+rect m1 [expr {$kick_cas_x + 0.4}] [expr {$kick_row_y + 0.37}] [expr {$drain + 0.16}] [expr {$kick_row_y + 0.6}]
+via1 $drain $off_n_y
+via1 $drain [expr {$kick_row_y + 0.485}]
+vwire m2 $drain $off_n_y [expr {$kick_row_y + 0.485}]
+
+set drain [expr {$off_ngate_x + 0.22}]
+set ngate_bus_y [expr {($ngate_bus_y1 + $ngate_bus_y2) / 2}]
+hwire m1 $ngate_bus_y [expr {$sense_x + 1.0}] [expr {$drain + 0.16}] [expr {$ngate_bus_y2 - $ngate_bus_y1}]
+via1 $drain $off_n_y
+via1 $drain $ngate_bus_y
+vwire m2 $drain $off_n_y $ngate_bus_y
+
+set drain [expr {$off_pgate_x - 0.22}]
+hwire m3 $track(pgate) $kick_pgate_x $drain 0.3
+via2 $drain $track(pgate)
+via1 $drain $off_p_y
+vwire m2 $drain $track(pgate) $off_p_y
+
+set drain [expr {$off_pcas_x - 0.22}]
+rect m1 [expr {$kick_pcas_x}] [expr {$pcas_bus_y - 0.15}] [expr {$drain + 0.16}] [expr {$pcas_bus_y + 0.15}]
+via1 $drain $off_p_y
+via1 $drain $pcas_bus_y
+vwire m2 $drain $pcas_bus_y $off_p_y
+
 # PORTS
 pin VDD metal1 1 1.0 $vdd_rail_bottom 2.0 $vdd_rail_top
 pin VSS metal1 2 1.0 0 2.0 $rail_low_top
 pin IPRE metal2 3 0 [expr {$track(IPRE) - 0.1}] 0.6 [expr {$track(IPRE) + 0.1}]
 pin IDAC metal2 4 0 [expr {$track(IDAC) - 0.1}] 0.6 [expr {$track(IDAC) + 0.1}]
+pin EN metal1 5 [expr {$width - 0.6}] [expr {$en_y - 0.15}] $width [expr {$en_y + 0.15}]
 
 # Inner nets that the start-up bench sets by .ic
 foreach {name layer x y} [list \
