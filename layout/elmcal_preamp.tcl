@@ -5,9 +5,12 @@ load elmcal_preamp
 # From the bottom: the VSS rail and the tail row, the input quad in its guard ring with the
 # gatep mux on its left and the gaten mux on its right, the two output lines, the load array
 # and the VDD rail. Every y below is measured from the bottom rail, every x from the centre line.
+# The supply switch and the ENB inverter take a column added at the left edge, beside the heads
+# where both loads start.
 set load_length 34.6
 set width [expr {$load_length + 10.55}]
-set left [expr {-$width / 2}]
+set switch_column 3.5
+set left [expr {-$width / 2 - $switch_column}]
 set right [expr {$width / 2}]
 
 set tail_pitch 2.9
@@ -145,6 +148,24 @@ set parameters [sky130::sky130_fd_pr__res_high_po_0p69_defaults]
 dict set parameters l $load_length
 dict set parameters guard 0
 set load_segment [device sky130::sky130_fd_pr__res_high_po_0p69 $parameters]
+
+# The supply switch is three 10 um devices in parallel, each with one gate pad below, because
+# fingers at l = 0.25 get alternate pads top and bottom.
+set parameters [sky130::sky130_fd_pr__pfet_01v8_defaults]
+dict set parameters w 10
+dict set parameters l 0.25
+dict set parameters guard 0
+dict set parameters topc 0
+set supply_p [device sky130::sky130_fd_pr__pfet_01v8 $parameters]
+
+dict set parameters w 0.84
+dict set parameters l 0.15
+set inverter_p [device sky130::sky130_fd_pr__pfet_01v8 $parameters]
+
+set parameters [sky130::sky130_fd_pr__nfet_01v8_defaults]
+dict set parameters guard 0
+dict set parameters botc 0
+set inverter_n [device sky130::sky130_fd_pr__nfet_01v8 $parameters]
 
 # SUPPLY RAILS
 tap psubdiff $left 0.2 $right 0.7
@@ -384,7 +405,8 @@ via1 [expr {$ring_outer_x - 0.25}] $upper_line(1)
 # LOAD ARRAY
 # Ten strips of 34.6 um, a dummy at each end and ABBAABBA between, four strips in series
 # for each load. Strip 0 is the top one. Strips 1, 4, 5 and 8 are the OUTN load, 2, 3, 6 and
-# 7 the OUTP load, joined alternately at the left (L) and right (R) heads.
+# 7 the OUTP load, joined alternately at the left (L) and right (R) heads. Both loads start at
+# the left heads of strips 1 and 2 (loadtop), and the top dummy is tied to the rail at both ends.
 set tap_half [expr {$load_length / 2 + 2.875}]
 tap psubdiff -$tap_half [expr {$load_tap_y - 0.25}] $tap_half [expr {$load_tap_y + 0.25}]
 set head_outer [expr {$load_length / 2 + 2.05}]
@@ -418,7 +440,7 @@ proc head_jump {x upper lower} {
     vwire m2 $x [strip_y $lower] [strip_y $upper]
 }
 set top_rail [expr {[strip_y 0] + 1.0}]
-head_fill L 0 2
+head_fill L 1 2
 head_fill R 6 7
 head_fill R 2 3
 head_fill L 4 5
@@ -472,6 +494,49 @@ via1 [expr {$outer_switch - 0.5}] $ntap_y
 hwire m2 [expr {$switch_x + 0.5}] $vdd_edge_x $ntap_y
 via1 [expr {$switch_x + 0.5}] $ntap_y
 
+# SUPPLY SWITCH
+# Sources up into the rail, drains across to the middle of the loadtop head on metal2, so the
+# two loads see the same length from the switch. Every pfet with its pad below has its channel
+# 0.18 um above the centre of its bounding box.
+set supply_x0 [expr {$left + 1.3}]
+set supply_pitch 1.3
+set supply_y [expr {$top_rail - 5.4}]
+set loadtop_y [expr {([strip_y 1] + [strip_y 2]) / 2}]
+set enb_bar_y [expr {$supply_y - 5.32}]
+set last_supply [expr {$supply_x0 + 2 * $supply_pitch}]
+for {set index 0} {$index < 3} {incr index} {
+    set x [expr {$supply_x0 + $index * $supply_pitch}]
+    place $supply_p xmsupply$index $x [expr {$supply_y - 0.18}]
+    vwire m1 [expr {$x - 0.27}] [expr {$supply_y + 4.9}] [expr {$top_rail + 0.1}] 0.115
+    via1 [expr {$x + 0.27}] $loadtop_y
+}
+hwire m2 [expr {$supply_x0 + 0.11}] [expr {-$head_outer + 1.05}] $loadtop_y 0.16
+via1 [expr {-$head_outer + 1.05}] $loadtop_y
+rect nwell [expr {$left + 0.4}] [expr {$enb_bar_y - 2.8}] [expr {$last_supply + 0.6}] [expr {$top_rail + 0.85}]
+tap nsubdiff [expr {$left + 0.7}] [expr {$top_rail + 0.15}] [expr {$last_supply + 0.3}] [expr {$top_rail + 0.65}]
+
+# ENB INVERTER
+# Under the switch, the PMOS in the switch well. Drains on the left, joined on metal2 up to the
+# switch gates; sources on the right, to the VSS and VDD straps.
+set inverter_x [expr {$left + 1.2}]
+set inverter_p_y [expr {$enb_bar_y - 1.7}]
+set inverter_n_y [expr {$enb_bar_y - 4.5}]
+set en_y [expr {$enb_bar_y - 3.2}]
+set enb_x [expr {$inverter_x - 0.22}]
+place $inverter_p xmen_p $inverter_x [expr {$inverter_p_y - 0.18}]
+place $inverter_n xmen_n $inverter_x [expr {$inverter_n_y + 0.155}]
+rect m1 [expr {$enb_x - 0.16}] [expr {$enb_bar_y - 0.115}] [expr {$last_supply + 0.145}] [expr {$enb_bar_y + 0.115}]
+via1 $enb_x $inverter_n_y
+via1 $enb_x $inverter_p_y
+via1 $enb_x $enb_bar_y
+vwire m2 $enb_x $inverter_n_y $enb_bar_y 0.1
+vwire m1 $inverter_x [expr {$inverter_n_y + 0.37}] [expr {$inverter_p_y - 0.625}] 0.145
+hwire m1 $left $inverter_x $en_y
+hwire m1 [expr {$inverter_x + 0.22}] [expr {-$vss_edge_x - 0.45}] $inverter_n_y 0.115
+stack -$vss_edge_x $inverter_n_y -1
+hwire m1 [expr {$inverter_x + 0.22}] [expr {-$vdd_edge_x - 0.45}] $inverter_p_y 0.115
+stack -$vdd_edge_x $inverter_p_y -1
+
 # PORTS
 proc pin {name layer index x1 y1 x2 y2} {
     box [at $x1] [at $y1] [at $x2] [at $y2]
@@ -487,6 +552,7 @@ pin CALB metal2 6 $left [expr {$lower_line(1) - 0.15}] [expr {$left + 0.6}] [exp
 pin OUTP metal3 7 -6.0 [expr {$outp_y - 0.15}] -5.4 [expr {$outp_y + 0.15}]
 pin OUTN metal3 8 -6.0 [expr {$outn_y - 0.15}] -5.4 [expr {$outn_y + 0.15}]
 pin IPRE metal2 9 $left [expr {$ipre_y - 0.15}] [expr {$left + 0.6}] [expr {$ipre_y + 0.15}]
+pin EN metal1 10 $left [expr {$en_y - 0.15}] [expr {$left + 0.6}] [expr {$en_y + 0.15}]
 
 # Inner nets, named for probes
 box -$riser_x $centre_y -$riser_x $centre_y
