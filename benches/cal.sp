@@ -151,6 +151,8 @@ if (falling gt 0) & (rising gt 0)
   let hyst_width = upper - lower
   let hyst_centre = abs((upper + lower)/2)
   let hyst_error = 100*abs(hyst_width/40 - 1)
+  echo "hyst_lower_mv = $&lower"
+  echo "hyst_upper_mv = $&upper"
   echo "hyst_width_mv = $&hyst_width"
   echo "hyst_width_error_pct = $&hyst_error"
   echo "hyst_centre_mv = $&hyst_centre"

@@ -68,11 +68,14 @@ finject outp outn vipre {offset_steps/17}
 
 .control
 set xtrtol=5
-save v(vdd) v(out) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(filtered) v(vref)
+save i(vipre) v(vdd) v(out) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(filtered) v(vref)
 tran 10n $&tstop
 
 meas tran supply find v(vdd) at=1n
 let half = supply/2
+meas tran ipre avg i(vipre) from=4u to=5u
+let ipre_ua = 1e6*ipre
+echo "ipre_ua = $&ipre_ua"
 
 * code before and after the power-down, and DONE kept through it
 let codes = vector(2)
