@@ -14,7 +14,7 @@ module elmcal_cal #(
     output logic       done,
     output logic       slow,          // filter range for a slow FCLK
     output logic [2:0] hyst_groups,   // hysteresis group enables to the DAC
-    output logic       dac_enable     // closes the DAC's gate-line switch
+    output logic       dac_hold       // opens the DAC's gate-line switch
 );
 
     localparam int unsigned SettleStrobes = 2;
@@ -75,7 +75,11 @@ module elmcal_cal #(
     end
 
     assign charged    = wake_count == WakeBits'(ChargeStrobes);
-    assign dac_enable = awake;
+    // The gate line also charges through a reset with EN high, so that it is ready at the
+    // release. The term in rst_sync_n acts without a strobe, from power-up on. The output is
+    // active high and inverted at the DAC, so a logic whose registers have not settled leaves
+    // the switch closed and the DAC biased.
+    assign dac_hold = !(en && (awake || !rst_sync_n));
 
     // FILTER RANGE
     // The strobes between two rising edges of the synchronised FCLK pick the filter's range: 10 at

@@ -3,7 +3,7 @@
 
 module elmcal_cal_cosim (
     input  logic [6:0]  in,    // clk rst_n dec fclk en hyst[1] hyst[0]
-    output logic [12:0] out    // trim[5:0] cal done slow hyst_groups[2:0] dac_enable
+    output logic [12:0] out    // trim[5:0] cal done slow hyst_groups[2:0] dac_hold
 );
 
     logic [5:0] trim;
@@ -11,7 +11,7 @@ module elmcal_cal_cosim (
     logic       done;
     logic       slow;
     logic [2:0] hyst_groups;
-    logic       dac_enable;
+    logic       dac_hold;
 
     elmcal_cal calibration (
         .clk        (in[6]),
@@ -25,9 +25,9 @@ module elmcal_cal_cosim (
         .done       (done),
         .slow       (slow),
         .hyst_groups(hyst_groups),
-        .dac_enable (dac_enable)
+        .dac_hold   (dac_hold)
     );
 
-    assign out = {trim, cal, done, slow, hyst_groups, dac_enable};
+    assign out = {trim, cal, done, slow, hyst_groups, dac_hold};
 
 endmodule

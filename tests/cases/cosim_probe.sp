@@ -11,7 +11,7 @@ vhyst0 hyst0 0 0
 
 ainputs [clk rst_n dec fclk en hyst1 hyst0] [clk_d rst_n_d dec_d fclk_d en_d hyst1_d hyst0_d] threshold
 .model threshold adc_bridge in_low=0.9 in_high=0.9
-acal [clk_d rst_n_d dec_d fclk_d en_d hyst1_d hyst0_d] [t5 t4 t3 t2 t1 t0 cal done slow groups2 groups1 groups0 dac_enable] calibration
+acal [clk_d rst_n_d dec_d fclk_d en_d hyst1_d hyst0_d] [t5 t4 t3 t2 t1 t0 cal done slow groups2 groups1 groups0 dac_hold] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/elmcal_cal.vvp"]
 adone [done] [done_a] level
 .model level dac_bridge out_low=0 out_high=1.8

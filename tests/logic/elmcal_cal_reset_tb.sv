@@ -21,7 +21,7 @@ module elmcal_cal_reset_tb;
     logic       done;
     logic       slow;
     logic [2:0] hyst_groups;
-    logic       dac_enable;
+    logic       dac_hold;
 
     elmcal_cal dut (
         .clk        (clk),
@@ -35,7 +35,7 @@ module elmcal_cal_reset_tb;
         .done       (done),
         .slow       (slow),
         .hyst_groups(hyst_groups),
-        .dac_enable (dac_enable)
+        .dac_hold   (dac_hold)
     );
 
     always #50 clk = ~clk;

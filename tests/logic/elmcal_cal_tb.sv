@@ -23,7 +23,7 @@ module elmcal_cal_tb;
     logic       done;
     logic       slow;
     logic [2:0] hyst_groups;
-    logic       dac_enable;
+    logic       dac_hold;
 
     elmcal_cal dut (
         .clk        (clk),
@@ -37,7 +37,7 @@ module elmcal_cal_tb;
         .done       (done),
         .slow       (slow),
         .hyst_groups(hyst_groups),
-        .dac_enable (dac_enable)
+        .dac_hold   (dac_hold)
     );
 
     always #50 clk = ~clk;
@@ -564,9 +564,9 @@ module elmcal_cal_tb;
         int   next_edge;
         logic level;
 
-        if (armed && en === 1'b0 && dac_enable !== 1'b0)
-            report_failure($sformatf("DAC enabled while EN is low"));
-        if (armed && hyst_groups !== 3'b000 && dac_enable !== 1'b1)
+        if (armed && en === 1'b0 && dac_hold !== 1'b1)
+            report_failure($sformatf("DAC gate line not held while EN is low"));
+        if (armed && hyst_groups !== 3'b000 && dac_hold !== 1'b0)
             report_failure($sformatf("hysteresis enabled with the DAC's gate line held"));
         if (armed && unknown({trim, cal, done, slow, hyst_groups}))
             report_failure($sformatf("output unknown: trim %b cal %b done %b slow %b groups %b",
