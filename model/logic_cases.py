@@ -87,10 +87,14 @@ def search_edge(edge):
     return edge + FIRST_SEARCH_EDGE
 
 
-def after_en(rise_edge):
-    """CAL, DONE and enable edges of a search that starts once EN has risen after rise_edge."""
+def after_en(rise_edge, with_reset=False):
+    """CAL, DONE and enable edges of a search that starts once EN has risen after rise_edge.
+
+    CAL holds the preamp gates on VREF while the part wakes, so it reads high from the first
+    edge, or from the reset synchroniser's release when RST_N rises at the same time.
+    """
     first = rise_edge + 1
-    cal = first + SYNCHRONISER + CHARGE_STROBES
+    cal = first + (SYNCHRONISER - 1 if with_reset else 0)
     done = first + model.DONE_EDGE + CHARGE_STROBES
     return cal, done, done
 
@@ -177,11 +181,11 @@ def power_cases(blocks):
     # WITH RST_N
     fall, rise = search_edge(20), search_edge(30)
     add("EN and RST_N low together mid-search, both high on the same instant", "en_reset_mid_search",
-        negative, 1, "idle", after_en(rise),
+        negative, 1, "idle", after_en(rise, with_reset=True),
         reset + [en(0, fall, 25), rst(0, fall, 25), en(1, rise, 75), rst(1, rise, 75)])
     fall, rise = search_edge(after), search_edge(after + 10)
     add("EN and RST_N low together after DONE, both high on the same instant", "en_reset_after_done",
-        positive, 2, "idle", after_en(rise),
+        positive, 2, "idle", after_en(rise, with_reset=True),
         reset + [en(0, fall, 25), rst(0, fall, 25), en(1, rise, 75), rst(1, rise, 75)])
     add("RST_N pulsed during a power-down after DONE", "reset_in_power_down", ordinary, 3, "kept",
         after_en(search_edge(after + 16)),
@@ -192,7 +196,7 @@ def power_cases(blocks):
     add("EN low at power-up, RST_N released first", "power_up_en_low", negative, 2, "idle",
         after_en(12), ["en0@-1+10", "rst0@-1+25", "rst1@2+30", en(1, 12, 25)])
     add("EN low at power-up, EN and RST_N high on the same instant", "power_up_together", positive, 1,
-        "idle", after_en(5), ["en0@-1+10", "rst0@-1+25", en(1, 5, 30), rst(1, 5, 30)])
+        "idle", after_en(5, with_reset=True), ["en0@-1+10", "rst0@-1+25", en(1, 5, 30), rst(1, 5, 30)])
     release = CHARGE_STROBES + 4
     add("EN low at power-up and high during the reset, a charge count ahead of the release",
         "power_up_en_during_reset", ordinary, 3, "idle", after_reset(release),

@@ -53,6 +53,7 @@ module elmcal_cal #(
     logic [WakeBits-1:0] wake_count;
     logic                awake;
     logic                charged;
+    logic                search_ready;   // charged, one strobe later, as the search starts
 
     always_ff @(posedge clk or negedge en) begin
         if (!en) en_pipe <= 2'b00;
@@ -63,18 +64,24 @@ module elmcal_cal #(
 
     always_ff @(posedge clk or negedge en_sync) begin
         if (!en_sync) begin
-            wake_count <= '0;
-            awake      <= 1'b0;
+            wake_count   <= '0;
+            awake        <= 1'b0;
+            search_ready <= 1'b0;
         end else if (!rst_sync_n) begin
-            wake_count <= WakeBits'(ChargeStrobes);
-            awake      <= 1'b1;
-        end else if (!charged) begin
-            if (wake_count == WakeBits'(WakeStrobes - 1)) awake <= 1'b1;
-            wake_count <= wake_count + 1'b1;
+            wake_count   <= WakeBits'(ChargeStrobes);
+            awake        <= 1'b1;
+            search_ready <= 1'b1;
+        end else begin
+            if (!charged) begin
+                if (wake_count == WakeBits'(WakeStrobes - 1)) awake <= 1'b1;
+                wake_count <= wake_count + 1'b1;
+            end
+            search_ready <= charged;
         end
     end
 
-    assign charged    = wake_count == WakeBits'(ChargeStrobes);
+    assign charged = wake_count == WakeBits'(ChargeStrobes);
+
     // The gate line also charges through a reset with EN high, so that it is ready at the
     // release. The term in rst_sync_n acts without a strobe, from power-up on. The output is
     // active high and inverted at the DAC, so a logic whose registers have not settled leaves
@@ -115,6 +122,7 @@ module elmcal_cal #(
     assign vote = (dec === 1'b1);
 
     // SEARCH
+    logic       cal_search;  // CAL as the search sets it
     state_t     state;
     logic [2:0] bit_index;   // bit under trial
     logic [3:0] strobe;      // strobes spent on the bit, the first one discarded
@@ -124,7 +132,7 @@ module elmcal_cal #(
         if (!rst_sync_n) begin
             state     <= Idle;
             trim      <= 6'b100000;
-            cal       <= 1'b0;
+            cal_search <= 1'b0;
             done      <= 1'b0;
             bit_index <= 3'd5;
             strobe    <= '0;
@@ -133,12 +141,12 @@ module elmcal_cal #(
             // asleep or waking: back to Idle with the reset code, and no vote counted
             state <= Idle;
             trim  <= 6'b100000;
-            cal   <= 1'b0;
+            cal_search <= 1'b0;
         end else begin
             case (state)
                 Idle: begin
                     if (charged) begin
-                        cal       <= 1'b1;
+                        cal_search <= 1'b1;
                         bit_index <= 3'd5;
                         strobe    <= '0;
                         ones      <= '0;
@@ -175,14 +183,23 @@ module elmcal_cal #(
                 end
 
                 Finished: begin
-                    cal   <= 1'b0;
-                    done  <= 1'b1;
+                    cal_search <= 1'b0;
+                    done       <= 1'b1;
                 end
 
                 default: state <= Idle;
             endcase
         end
     end
+
+    // PREAMP INPUT WHILE ASLEEP
+    // CAL also puts both preamp gates on VREF from EN's fall until the part is awake, and until a
+    // search starts when no trim is held. When the tail restarts, its source node rises by about
+    // 0.6 V and would couple some 20 mV through the pair's gates into C2, which the filter then
+    // takes tens of microseconds to lose. The gates are back on the filter only once the tail has
+    // settled.
+    // Within a reset CAL stays low, for the pre-trim reading.
+    assign cal = cal_search || (rst_sync_n && (!awake || (!done && !search_ready)));
 
     // HYSTERESIS GROUPS
     // Setting 1 enables group A, 2 adds B, 3 adds C. Nothing before DONE, so neither the

@@ -599,28 +599,32 @@ module elmcal_cal_tb;
         bit         expected_done;
         logic [2:0] expected_groups;
 
+        // While the part is asleep CAL holds the preamp gates on VREF, except within a reset,
+        // which keeps CAL low for the pre-trim reading.
         if (en === 1'b0 && index > en_fall_edge) begin
-            if (cal !== 1'b0) report_failure("cal high with EN low");
+            if (dut.rst_sync_n === 1'b1 && cal !== 1'b1) report_failure("cal low with EN low");
             if (hyst_groups !== 3'b000) report_failure($sformatf("enables %b with EN low", hyst_groups));
         end
         if (down_window && rst_n === 1'b1 && index > en_fall_edge) begin
-            if (kept && {trim, cal, done} !== {expected_code[5:0], 1'b0, 1'b1})
-                report_failure($sformatf("power-down after done: trim %b cal %b done %b, expected %b 0 1",
+            if (kept && {trim, cal, done} !== {expected_code[5:0], 1'b1, 1'b1})
+                report_failure($sformatf("power-down after done: trim %b cal %b done %b, expected %b 1 1",
                                          trim, cal, done, expected_code[5:0]));
-            if (!kept && {trim, cal, done} !== {6'b100000, 1'b0, 1'b0})
-                report_failure($sformatf("power-down during the search: trim %b cal %b done %b, expected 100000 0 0",
+            if (!kept && {trim, cal, done} !== {6'b100000, 1'b1, 1'b0})
+                report_failure($sformatf("power-down during the search: trim %b cal %b done %b, expected 100000 1 0",
                                          trim, cal, done));
         end
 
         if (!settled || index <= last_event_edge) return;
 
+        // After EN's rise CAL stays high until the part is awake, and on through the search
+        // when one follows.
         if (cal_edge >= 0) begin
             expected_cal = index >= cal_edge && index < expected_done_edge;
             expected_done = index >= expected_done_edge;
             if (index < cal_edge && trim !== 6'b100000)
                 report_failure($sformatf("trim %b before the search, expected 100000", trim));
         end else begin
-            expected_cal = 1'b0;
+            expected_cal = index < expected_groups_edge;
             expected_done = 1'b1;
         end
         expected_groups = index >= expected_groups_edge ? groups_of(hyst) : 3'b000;
