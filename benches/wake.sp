@@ -9,7 +9,7 @@ elmcal wake-up from power-down, time from EN's rise to the first of 20 right dec
 * uncorrected offset would give wrong, so a DAC or bias that has not woken reads wrong.
 
 .param vcm=1.2
-.param offset_steps=24
+.param offset_steps=28
 .csparam offset_steps={offset_steps}
 .param fclk=1e6
 .csparam toff=6u
@@ -68,14 +68,11 @@ finject outp outn vipre {offset_steps/17}
 
 .control
 set xtrtol=5
-save i(vipre) v(vdd) v(out) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(filtered) v(vref)
+save v(vdd) v(out) v(done) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(filtered) v(vref)
 tran 10n $&tstop
 
 meas tran supply find v(vdd) at=1n
 let half = supply/2
-meas tran ipre avg i(vipre) from=4u to=5u
-let ipre_ua = 1e6*ipre
-echo "ipre_ua = $&ipre_ua"
 
 * code before and after the power-down, and DONE kept through it
 let codes = vector(2)
