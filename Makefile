@@ -137,6 +137,8 @@ datasheet: all
 	signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot -j $(JOBS) --out $(DATASHEET)/transfer > $(DATASHEET)/transfer.log
 	signoff sim $(CONFIG) delay --corner tt,ss_cold,ff_hot --at overdrive=2m,5m,10m,20m,50m -j $(JOBS) \
 	    --out $(DATASHEET)/delay > $(DATASHEET)/delay.log
+	signoff sim $(CONFIG) hyst_curve --corner tt --at hyst=0,1,2,3 -j $(JOBS) \
+	    --out $(DATASHEET)/hyst_curve > $(DATASHEET)/hyst_curve.log
 	$(PYTHON) doc/figures.py $(DATASHEET) doc/figures
 
 # short cases beyond the rows, at tt, outside CI; doc/datasheet.rst records what they printed

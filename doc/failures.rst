@@ -107,6 +107,48 @@ Bias
   leg was drawn together, with the sense pair as one two-finger device (5 fF on kick), and the
   two pull-up devices are 10 um long instead of 20 um (0.55 uA), which gave 0.85 us.
 
+Power-down and hysteresis
+-------------------------
+
+* The DAC's units first kept their gate voltage through a switch between IDAC and the drains
+  of the 17 reference diodes, which EN opened. The wake-up took 3.6 us at tt, 3.9 us at ss_cold
+  and 3.3 us at ff_hot (codes 0 and 63, block bench ``wake_blocks``), because the bias
+  overshoots about 19 times on its restart and pushed the whole gate line, some 14 pF, 130 mV
+  high, which then decayed with about 0.9 us. Closing the same switch later than EN alone still
+  took 2.2 to 3.6 us. The units' gates now sit on their own net behind a hold switch that the
+  logic closes 8 strobes after the synchronised EN, once the bias has settled, so the overshoot
+  charges only the reference's own gates. The wake-up fell to 0.29 to 0.36 us in the block
+  bench. A timer of 53 fF discharged by one unit, tried in place of the strobe count, fired at
+  0.25 us because the overshoot discharged it too.
+* Every whole-IP bench then started with the units' gate line nearly discharged (28 mV at the
+  operating point, 0.74 V of 0.755 V only at 9 us). The co-simulated logic's outputs are low at
+  the operating point, so the hold switch was open there. The logic's output is now active high
+  (``dac_hold``) and inverted at the DAC's input, so a logic whose registers have not settled
+  leaves the switch closed, and the line sits at its level from the operating point on.
+* After a wake-up the filter's output rose by 20 mV and decayed over tens of microseconds
+  (wake bench, tt), so decisions 5 mV below VREF came out high for the whole 4 us window. When
+  the preamp's tail restarts, its source node rises by about 0.6 V and couples through the
+  pair's gate capacitance into C2. The logic now raises CAL while the part is asleep or waking,
+  so both gates sit on VREF and the kick goes into VREF's source. The filtered level then stays
+  within 0.01 mV through the wake-up.
+* Enabling the hysteresis groups after DONE kicked the units' gate line up by 31 mV, which
+  decayed over several microseconds (cal bench, ss_cold), so the width read on the staircase was
+  40.8 mV against 33.4 mV from the static bench, and the centre was off by 1.2 mV. A disabled
+  group's drains had floated down to VSS, and the lower device of each stack took its channel
+  charge from the gate line when they rose again. A disabled group's current now goes to VDD
+  through a switch, so its drains stay biased. The staircase then read 33.6 mV at ss_cold, 39.2
+  mV at tt and 47.2 mV at ff_hot, within 0.8 mV of the static widths, and centres of 0.4 mV or
+  less. The dump costs the current of every group that is not enabled, up to 40 units or
+  2.4 uA at tt, while EN is high.
+* The preamp's supply switch at w=20 l=0.15 leaked 1.4 uA at ff_hot with EN low. At w=30
+  l=0.25 it leaks 0.14 nA and drops 2.5 to 3.2 mV with EN high.
+* The wake bench's first runs put the pin on the side that an unwoken comparator would also give,
+  and passed at once (0.29 us) because OUT is held low through the power-down. Its offsets of 24
+  and 28 codes also drove the calibration to codes 0 and 63, past the trim's reach. The final
+  side now follows the sign of the injected offset, chosen from the trim transfer (a high code
+  raises the threshold), so that an unwoken DAC reads wrong, and the offset is 28 codes,
+  landing at codes 59 and 3 at tt.
+
 Benches
 -------
 

@@ -136,6 +136,33 @@ def trim_transfer(folder, out):
     save(figure, out / "trim_transfer.png")
 
 
+def hysteresis_curve(folder, out):
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=100)
+    steps = np.arange(121)
+    level = np.where(steps <= 60, -30 + steps, 30 - (steps - 60))
+    widths = {0: "off", 1: "10 mV", 2: "20 mV", 3: "40 mV"}
+    for corner, parameters, run in runs(folder, "hyst_curve"):
+        if corner != "tt":
+            continue
+        setting = int(parameters["hyst"])
+        values = figures(run)
+        output = np.array([need(values, f"out_{k}", run) for k in steps])
+        width = need(values, "upper_mv", run) - need(values, "lower_mv", run)
+        base = 1.5 * setting
+        axes.step(level[:61], base + output[:61], where="post", color="#2c5d8f",
+                  label="rising input" if setting == 0 else None)
+        axes.step(level[60:], base + output[60:], where="pre", color="#b0452c", linestyle="--",
+                  label="falling input" if setting == 0 else None)
+        axes.text(-29, base + 0.45, f"setting {setting} ({widths[setting]}): {width:.1f} mV", fontsize=8)
+    axes.set_yticks([])
+    axes.set_xlabel("preamp input - VREF (mV), 1 mV a strobe")
+    axes.set_ylabel("OUT, one trace per setting")
+    axes.set_title(f"Hysteresis, code 100000, tt\n({DRAWN})", fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(alpha=0.3)
+    save(figure, out / "hysteresis_curve.png")
+
+
 def delay(folder, out):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     curves = {}
@@ -164,6 +191,7 @@ def main():
     filter_step(folder, out)
     interference(folder, out)
     trim_transfer(folder, out)
+    hysteresis_curve(folder, out)
     delay(folder, out)
     return 0
 
