@@ -85,18 +85,22 @@ def netlist():
         "",
         "* HYSTERESIS",
         "* Each enabled group goes whole to OUTN after a high decision and to OUTP after a low one,",
-        "* which lowers or raises the threshold by half its weight. A disabled group's switch is open,",
-        "* so it adds no current and the calibration never sees it. All groups share the steering",
-        "* pair behind the EN switch.",
+        "* which lowers or raises the threshold by half its weight. A disabled group's current goes to",
+        "* VDD, so the calibration never sees it. Its drains stay biased, because a group whose drains",
+        "* had floated to VSS kicked the units' gate line by 30 mV through its lower devices' channels",
+        "* when it was enabled. All groups share the steering pair and the dump switch behind EN.",
     ]
     lines += inverter("invda", "DEC", "decb")
     lines += inverter("invdb", "decb", "decbuf")
     lines.append(f"xmsyp OUTP decb hsteer VSS {SWITCH_N}")
     lines.append(f"xmsyn OUTN decbuf hsteer VSS {SWITCH_N}")
     lines.append(f"xmsyen hsteer EN hcommon VSS {SWITCH_N}   $ in the triode region below the steering pair, mV across it")
+    lines.append(f"xmdumpen VDD EN dump VSS {SWITCH_N}   $ off with EN low, so nothing flows in power-down")
     for group, count in HYSTERESIS_GROUPS.items():
         lines += ["", f"* GROUP {group.upper()}"]
+        lines += inverter(f"invh{group}", f"H{group.upper()}", f"h{group}b")
         lines.append(f"xmsy{group} hcommon H{group.upper()} hsteer{group} VSS {SWITCH_N}")
+        lines.append(f"xmdump{group} dump h{group}b hsteer{group} VSS {SWITCH_N}")
         for index in range(count):
             comment = "   $ unit size, so the weight follows the DAC step over corners" if index == 0 else ""
             lines += unit(f"xmy{group}_{index}", f"hsteer{group}", "unitgate", "VSS", comment)
