@@ -390,9 +390,24 @@ for {set column 1} {$column < $columns - 1} {incr column} {
 # One slice per steering pair with its two inverters, bits 0 to 5 then the half unit, and the
 # hysteresis pair driven by DEC to the left of bit 0. The left switch takes the first
 # inverter's output and the right switch the second's. Further left, clear of the ground
-# strap to the ring, are the switches of the hysteresis groups and the hold switch.
+# strap to the ring, are the switches of the hysteresis groups with their dump switches, and
+# the hold switch.
 set slices_right [expr {$slice_left + 7 * $slice_width}]
-set hysteresis_left [expr {$slice_left - 2.0 - 4 * $slice_width}]
+
+# Hysteresis row, right to left: name, gate, left net, right net
+set switches {
+    xmdumpc hcb hsteerc dump
+    xmsyc HC hcommon hsteerc
+    xmdumpb hbb hsteerb dump
+    xmsyb HB hcommon hsteerb
+    xmdumpa hab hsteera dump
+    xmsya HA hcommon hsteera
+    xmsyen EN hsteer hcommon
+    xmdumpen EN VDD dump
+}
+set row_right [expr {$slice_left - 2.0 - $slice_width - 1.5}]
+set row_left [expr {$row_right - 2.0 * ([llength $switches] / 4 - 1)}]
+set hysteresis_left [expr {$row_left - 3.5}]
 set rail_y(OUTN) 6.65
 set rail_y(OUTP) 7.65
 set p_y 1.6
@@ -401,10 +416,28 @@ set switch_y 5.5
 set pad_y [expr {$switch_y + 0.155}]
 set gate_y [expr {$switch_y - 0.4}]
 set via_y 2.615
+set dump_y $rail_y(OUTP)
 
 rect nwell [expr {$hysteresis_left - 0.5}] -0.25 [expr {$slices_right + 0.5}] 2.4
 tap nsubdiff [expr {$hysteresis_left - 0.2}] 0.05 [expr {$slices_right + 0.2}] 0.55
 tap psubdiff [expr {$hysteresis_left - 0.2}] 4.15 $slices_right 4.65
+
+# An inverter below the switch at x, driving its gate
+proc inverter {name x} {
+    global small_p small_n p_y n_y via_y gate_y
+    place $small_p ${name}p $x $p_y
+    place $small_n ${name}n $x $n_y
+    rect m1 [expr {$x - 0.335}] 0.3 [expr {$x - 0.105}] 1.2
+    rect m1 [expr {$x - 0.335}] 3.6 [expr {$x - 0.105}] 4.4
+    rect m1 [expr {$x - 0.07}] 2.1 [expr {$x + 0.07}] 3.1
+    rect m1 [expr {$x + 0.105}] 1.2 [expr {$x + 0.7}] 1.6
+    rect m1 [expr {$x + 0.5}] 1.2 [expr {$x + 0.7}] 3.7
+    rect m1 [expr {$x + 0.105}] 3.4 [expr {$x + 0.7}] 3.7
+    via1 [expr {$x + 0.6}] $via_y
+    rect m2 [expr {$x + 0.45}] $via_y [expr {$x + 0.75}] $gate_y
+    rect m2 [expr {$x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.75}] [expr {$gate_y + 0.15}]
+    via1 $x $gate_y
+}
 
 foreach slice {0 1 2 3 4 5 6 -1} {
     set x0 [expr {$slice_left + $slice_width * $slice}]
@@ -428,26 +461,12 @@ foreach slice {0 1 2 3 4 5 6 -1} {
         set input CAL
     }
     lassign $names inverter_a inverter_b switch_left switch_right
-    place $small_p ${inverter_a}p $first $p_y
-    place $small_p ${inverter_b}p $second $p_y
-    place $small_n ${inverter_a}n $first $n_y
-    place $small_n ${inverter_b}n $second $n_y
     place $small_n $switch_left $first $switch_y
     place $small_n $switch_right $second $switch_y
 
     # Inverters
-    foreach x [list $first $second] {
-        rect m1 [expr {$x - 0.335}] 0.3 [expr {$x - 0.105}] 1.2
-        rect m1 [expr {$x - 0.335}] 3.6 [expr {$x - 0.105}] 4.4
-        rect m1 [expr {$x - 0.07}] 2.1 [expr {$x + 0.07}] 3.1
-        rect m1 [expr {$x + 0.105}] 1.2 [expr {$x + 0.7}] 1.6
-        rect m1 [expr {$x + 0.5}] 1.2 [expr {$x + 0.7}] 3.7
-        rect m1 [expr {$x + 0.105}] 3.4 [expr {$x + 0.7}] 3.7
-        via1 [expr {$x + 0.6}] $via_y
-        rect m2 [expr {$x + 0.45}] $via_y [expr {$x + 0.75}] $gate_y
-        rect m2 [expr {$x - 0.15}] [expr {$gate_y - 0.15}] [expr {$x + 0.75}] [expr {$gate_y + 0.15}]
-        via1 $x $gate_y
-    }
+    inverter $inverter_a $first
+    inverter $inverter_b $second
     rect m1 [expr {$first + 0.5}] [expr {$via_y - 0.1}] [expr {$second + 0.07}] [expr {$via_y + 0.1}]
     via1 $first $via_y
     rect m2 [expr {$first - 0.15}] -0.6 [expr {$first + 0.15}] $via_y
@@ -469,39 +488,65 @@ foreach slice {0 1 2 3 4 5 6 -1} {
 }
 
 # HYSTERESIS SWITCHES
-# Two switches a slice with their gates straight from the ports. The middle pad is the node
-# the two share, and the outer pads go up to their bus lines as the middle one does.
-proc bus_drop {x y net} {
-    global bus_y bus_x
-    via1 $x $y
-    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $bus_y($net)
-    via2 $x $bus_y($net)
-    lappend bus_x($net) $x
+# One row at a 2 um pitch, where neighbours on the same net share a pad. The group and EN
+# switches take their gates straight from the ports, and xmdumpen takes EN from xmsyen beside
+# it. Each dump switch has its inverter below it, fed from the port of the group switch on its
+# left. The dump node is joined on metal3 in line with OUTP, left of the rails.
+proc drop {x net} {
+    global bus_y bus_x pad_y dump_y dump_x
+    via1 $x $pad_y
+    switch -- $net {
+        VDD {
+            rect m2 [expr {$x - 0.15}] 0.3 [expr {$x + 0.15}] $pad_y
+            via1 $x 0.3
+        }
+        dump {
+            rect m2 [expr {$x - 0.15}] $pad_y [expr {$x + 0.15}] $dump_y
+            via2 $x $dump_y
+            lappend dump_x $x
+        }
+        default {
+            rect m2 [expr {$x - 0.15}] $pad_y [expr {$x + 0.15}] $bus_y($net)
+            via2 $x $bus_y($net)
+            lappend bus_x($net) $x
+        }
+    }
 }
 
-foreach {slice names nets gates} {
-    2 {xmsyen xmsya} {hsteer hcommon hsteera} {EN HA}
-    3 {xmsyb xmsyc} {hsteerb hcommon hsteerc} {HB HC}
-} {
-    set x0 [expr {$slice_left - 2.0 - $slice_width * $slice}]
-    set first [expr {$x0 + 1.5}]
-    set second [expr {$x0 + 3.5}]
-    lassign $names switch_left switch_right
-    lassign $nets net_left net_middle net_right
-    place $small_n $switch_left $first $switch_y
-    place $small_n $switch_right $second $switch_y
-    rect m1 [expr {$first + 0.105}] [expr {$pad_y - 0.15}] [expr {$second - 0.105}] [expr {$pad_y + 0.15}]
-    rect m1 [expr {$first - 0.66}] [expr {$pad_y - 0.16}] [expr {$first - 0.105}] [expr {$pad_y + 0.16}]
-    rect m1 [expr {$second + 0.105}] [expr {$pad_y - 0.16}] [expr {$second + 0.66}] [expr {$pad_y + 0.16}]
-    bus_drop [expr {$first - 0.5}] $pad_y $net_left
-    bus_drop [expr {$x0 + 2.5}] $pad_y $net_middle
-    bus_drop [expr {$second + 0.5}] $pad_y $net_right
-    foreach x [list $first $second] gate $gates {
+set index 0
+foreach {name gate left right} $switches {
+    set x [expr {$row_right - 2.0 * $index}]
+    place $small_n $name $x $switch_y
+
+    # Pads
+    if {$right ne [lindex $switches [expr {4 * $index - 2}]]} {
+        rect m1 [expr {$x + 0.105}] [expr {$pad_y - 0.16}] [expr {$x + 0.66}] [expr {$pad_y + 0.16}]
+        drop [expr {$x + 0.5}] $right
+    }
+    if {$left eq [lindex $switches [expr {4 * $index + 7}]]} {
+        rect m1 [expr {$x - 1.895}] [expr {$pad_y - 0.15}] [expr {$x - 0.105}] [expr {$pad_y + 0.15}]
+        drop [expr {$x - 1.0}] $left
+    } else {
+        rect m1 [expr {$x - 0.66}] [expr {$pad_y - 0.16}] [expr {$x - 0.105}] [expr {$pad_y + 0.16}]
+        drop [expr {$x - 0.5}] $left
+    }
+
+    # Gate
+    if {[string match h?b $gate]} {
+        inverter xminvh[string index $gate 1] $x
+        via1 [expr {$x - 2.0}] $via_y
+        rect m1 [expr {$x - 2.0}] [expr {$via_y - 0.1}] [expr {$x + 0.07}] [expr {$via_y + 0.1}]
+    } elseif {[info exists input_x($gate)]} {
+        via1 $x $gate_y
+        rect m2 [expr {$x - 0.15}] [expr {$gate_y - 0.15}] [expr {$input_x($gate) + 0.15}] [expr {$gate_y + 0.15}]
+    } else {
         via1 $x $gate_y
         rect m2 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] $gate_y
         set input_x($gate) $x
     }
+    incr index
 }
+rect m3 [expr {[tcl::mathfunc::min {*}$dump_x] - 0.2}] [expr {$dump_y - 0.2}] [expr {[tcl::mathfunc::max {*}$dump_x] + 0.2}] [expr {$dump_y + 0.2}]
 
 # Hold switch
 # The wider device is set 0.3 um higher than the others so that its gate contact clears the
@@ -513,8 +558,8 @@ set wide_gate_y [expr {$channel_y - 0.845}]
 place $wide_n xmhold $first [expr {$channel_y - 0.155}]
 rect m1 [expr {$first + 0.105}] [expr {$pad_y - 0.15}] [expr {$x0 + 2.66}] [expr {$pad_y + 0.15}]
 rect m1 [expr {$first - 0.66}] [expr {$pad_y - 0.16}] [expr {$first - 0.105}] [expr {$pad_y + 0.16}]
-bus_drop [expr {$first - 0.5}] $pad_y IDAC
-bus_drop [expr {$x0 + 2.5}] $pad_y unitgate
+drop [expr {$first - 0.5}] IDAC
+drop [expr {$x0 + 2.5}] unitgate
 via1 $first $wide_gate_y
 rect m2 [expr {$first - 0.15}] -0.2 [expr {$first + 0.15}] $wide_gate_y
 via2 $first 0.0
