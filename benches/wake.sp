@@ -52,7 +52,7 @@ xbias vdd 0 ipre_bias idac en elmcal_bias
 vipre ipre_bias ipre 0
 xpreamp vdd 0 filtered vref cal calb outp outn ipre en elmcal_preamp
 xtrimdac vdd 0 t0 t1 t2 t3 t4 t5 cal outp outn idac dacen out ha hb hc elmcal_trimdac
-xlatch vdd 0 outp outn strobe out outb strobeb ipre en elmcal_latch
+xlatch vdd 0 outp outn strobe out outb strobeb ipre dacen elmcal_latch
 xlogic vdd 0 strobeb rst_n out fclk en 0 0 t0 t1 t2 t3 t4 t5 cal calb done slow ha hb hc dacen elmcal_logic
 cwoutb outb 0 2f
 cwipre ipre 0 5f

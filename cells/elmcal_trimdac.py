@@ -45,8 +45,10 @@ def netlist():
         "",
         "* HOLD",
         "* The units' gates (unitgate) reach the reference through this switch. EN low opens it, and the",
-        "* units' gates keep their level through a power-down. EN comes from the logic about 1 us after",
-        "* the bias restarts, so the bias's start-up overshoot charges only the reference's own gates.",
+        "* units' gates keep their charge through a power-down. They dip by up to 100 mV while the",
+        "* units' drains fall with the preamp's loads cut, and come back as the drains recover. EN comes",
+        "* from the logic about 1 us after the bias restarts, so the bias's start-up overshoot charges",
+        "* only the reference's own gates.",
         f"xmhold IDAC EN unitgate VSS {HOLD_SWITCH}   $ carries no current, small charge on the gate line when it opens",
     ]
 

@@ -63,6 +63,19 @@ ROWS = {
                           "routed layout, nominal RC"),
     "logic_hold_slack": ("Logic hold slack", "slow and fast corners, 5% derate",
                          "routed layout, nominal RC"),
+    "hysteresis_width": ("Hysteresis width, error against the setting", "settings 1, 2 and 3 (10, "
+                         "20 and 40 mV), static, steering forced each way (project row)", DRAWN),
+    "hysteresis_off": ("Hysteresis width, setting 0", "static, steering forced each way (project "
+                       "row)", DRAWN),
+    "hysteresis_switching": ("Hysteresis width with OUT steering, error", "setting 3 after "
+                             "calibration, 0.8 mV staircase, 6 seeds a corner (project row)", CAL),
+    "hysteresis_centre": ("Hysteresis centre against VREF", "setting 3 after calibration, 6 seeds "
+                          "a corner (project row)", CAL),
+    "wake_up": ("EN rise to the first of 20 right decisions", "5 mV past VREF, pin moved 100 mV "
+                "while EN was low, codes near 3 and 59, nominal devices (project row)", CAL),
+    "supply_off": ("Supply current with EN low", "STROBE and FCLK stopped, tt (project row)", GATES),
+    "supply_off_hot": ("Supply current with EN low, hot", "STROBE and FCLK stopped, ff_hot, "
+                       "reported (project row)", GATES),
     "noise": ("Input-referred noise (estimate)", ".noise of the preamp and the latch's input "
               "stage plus the filter's kT/C; the StrongARM's regeneration left out", NOISE),
     "drift": ("Offset drift, -40 to 105 C", "calibrated once at 27 C; the latch's offset left "

@@ -17,7 +17,7 @@ CODES = 2**model.BITS
 # strobes from the synchronised EN rise until the DAC and the hysteresis return (WakeStrobes in the
 # RTL), and until a search may start (ChargeStrobes)
 WAKE_STROBES = 8
-CHARGE_STROBES = 100
+CHARGE_STROBES = 200
 # a release of RST_N or EN acts on the logic from this edge after it, the first edge being 0
 SYNCHRONISER = 2
 # the case's own reset, in case edges: rst_n falls 25 ns after edge -1 and rises 30 ns after edge 2
@@ -201,6 +201,13 @@ def power_cases(blocks):
     add("EN low at power-up and high during the reset, a charge count ahead of the release",
         "power_up_en_during_reset", ordinary, 3, "idle", after_reset(release),
         ["en0@-1+10", "rst0@-1+25", en(1, 0, 25), rst(1, release, 30)])
+    release = 60
+    for lead in (1, 5, 50):
+        rise = release - lead
+        cal, done, groups = after_en(rise)
+        add(f"EN low at power-up, high {lead} strobes ahead of the release: the search waits for the charge",
+            f"power_up_en_lead_{lead}", ordinary, 1, "idle", (release + SYNCHRONISER, done, groups),
+            ["en0@-1+10", "rst0@-1+25", en(1, rise, 25), rst(1, release, 30)])
     return rows
 
 

@@ -1,7 +1,7 @@
 // Offset calibration of the elmcal comparator by successive approximation with majority votes.
 module elmcal_cal #(
     parameter int unsigned WakeStrobes = 8,     // strobes after the synchronised EN rise until the DAC and hysteresis return, at least 1
-    parameter int unsigned ChargeStrobes = 100  // strobes after it until a search may start, more than WakeStrobes
+    parameter int unsigned ChargeStrobes = 200  // strobes after it until a search may start, more than WakeStrobes
 ) (
     input  logic       clk,           // falling strobe edge (STROBEB)
     input  logic       rst_n,         // asynchronous, active low
@@ -42,12 +42,14 @@ module elmcal_cal #(
     assign rst_sync_n = rst_pipe[1];
 
     // WAKE COUNT
-    // EN low clears the synchroniser at once, so the part is asleep even with the strobe stopped.
-    // A reset with EN high leaves the part awake, because the bias has run through the reset, and
-    // a calibration after the release starts at once. EN low outranks the reset, so EN and RST_N
-    // rising together still wait for the wake count. The count runs on to ChargeStrobes, which a
-    // search waits for: a power-down that is long or began at power-up leaves the DAC's gate
-    // line discharged, and the bias's microamp takes microseconds to charge it.
+    // EN low clears the synchroniser and the count at once, so the part is asleep even with the
+    // strobe stopped. From the synchronised rise of EN the count runs, in reset or not, to
+    // WakeStrobes, when the DAC and the hysteresis return, and on to ChargeStrobes, which a search
+    // waits for: a power-down that is long or began at power-up leaves the DAC's gate line
+    // discharged, and the bias's microamp takes up to 20 us to charge it at ss_cold. After
+    // power-up the count may hold any value. One beyond the charge count reads as charged, so a
+    // reset with EN high from power-up, held as long as the datasheet asks, is awake at its
+    // release and the search starts at once.
     logic [1:0]          en_pipe;
     logic                en_sync;
     logic [WakeBits-1:0] wake_count;
@@ -67,16 +69,14 @@ module elmcal_cal #(
             wake_count   <= '0;
             awake        <= 1'b0;
             search_ready <= 1'b0;
-        end else if (!rst_sync_n) begin
+        end else if (wake_count < WakeBits'(ChargeStrobes)) begin
+            if (wake_count == WakeBits'(WakeStrobes - 1)) awake <= 1'b1;
+            wake_count   <= wake_count + 1'b1;
+            search_ready <= 1'b0;
+        end else begin
             wake_count   <= WakeBits'(ChargeStrobes);
             awake        <= 1'b1;
             search_ready <= 1'b1;
-        end else begin
-            if (!charged) begin
-                if (wake_count == WakeBits'(WakeStrobes - 1)) awake <= 1'b1;
-                wake_count <= wake_count + 1'b1;
-            end
-            search_ready <= charged;
         end
     end
 

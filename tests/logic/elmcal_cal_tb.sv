@@ -806,6 +806,9 @@ module elmcal_cal_tb;
         en = 1'b1;
         holding = 1'b0;
         rst_n = 1'b1;
+
+        // The count runs on through the next case's reset, so the part charges before it.
+        repeat (charge_strobes + 4) @(posedge clk);
     endtask
 
     initial begin
