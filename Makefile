@@ -154,7 +154,7 @@ robustness: all
 
 # CPU time of each bench at tt, one run after another, for the README's cost table, outside CI.
 # It prints the runs that the rows ask for at tt and their CPU seconds, signoff's own work included.
-COST_BENCHES := cal decide delay filter alias trim supply func model startup noise drift
+COST_BENCHES := cal decide delay filter alias trim supply func model startup noise drift hyst wake supply_off
 cost: all
 	@mkdir -p build/cost
 	@for bench in $(COST_BENCHES); do \

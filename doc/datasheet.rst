@@ -4,7 +4,9 @@ elmcal datasheet
 elmcal is a clocked comparator for a microcontroller pin on the 1.8 V core rail of SKY130. It
 compares the pin, low-pass filtered by a switched-capacitor filter, with a reference VREF on
 every rising edge of STROBE, and gives the result on OUT. After reset release it trims its own
-input offset in 54 strobes, with no firmware, to within 2 mV.
+input offset in 54 strobes, with no firmware, to within 2 mV. Two static inputs select a
+hysteresis of 0, 10, 20 or 40 mV about the trimmed threshold, and EN powers the comparator down
+while it keeps its trim.
 
 Block diagram
 -------------
@@ -16,8 +18,8 @@ Block diagram
        (SLOW range) └► S1b ─ C1b ─ S2b ─┴ C2    ▲ VREF         ▲ tail           │                    ▲ STROBE
     FCLK ─► non-overlapping phases               │              │  elmcal_trimdac ┘ ◄─ TRIM[5:0], CAL │
                                                  │   elmcal_bias ─ IPRE, IDAC                        │
-    RST_N, FCLK ─► elmcal_cal (clocked by the falling STROBE edge) ◄── OUT ──────────────────────────┘
-                   └─► TRIM[5:0], CAL, DONE, SLOW
+    RST_N, FCLK, EN, HYST ─► elmcal_cal (clocked by the falling STROBE edge) ◄── OUT ────────────────┘
+                   └─► TRIM[5:0], CAL, DONE, SLOW, hysteresis group enables, DACEN
 
 * The filter clocks 100 fF (C1) into 800 fF (C2). C1 is two 50 fF halves, one sampling the pin
   on each phase of FCLK and sharing into C2 on the other, which gives a sampled pole of
@@ -42,6 +44,25 @@ Block diagram
   16 (10 at 1 MHz), held in between. Reset gives the slow range. This count runs on after DONE,
   so the range follows a change of FCLK, and it is the only part of the logic that switches
   after calibration.
+* The hysteresis is three groups of 10, 10 and 20 units of the trim DAC's own size, on its gate
+  line, which the decision steers whole to one preamp output: to OUTN after a high decision,
+  which lowers the threshold, and to OUTP after a low one. Setting 1 enables 10 units, setting 2
+  twenty and setting 3 forty, so the width is 10, 20 or 40 code steps, and the two thresholds
+  lie half of it either side of the trimmed one. A group that is not enabled passes its current
+  to VDD, so its drains stay biased and enabling it leaves the gate line alone. The logic enables
+  the groups only while DONE is high and the part is awake, so neither the pre-trim reading nor
+  the search sees them.
+* EN low stops the bias with its start-up leg and cuts the supply of the preamp's load resistors
+  at once. The logic's output DACEN falls with it: the latch holds its clock low and resets its
+  SR latch, so OUT is low, and a switch opens between the DAC's reference and its units' gates,
+  which keep their charge. Both phases of the filter stay high, so S1 and S2 stay closed and C2
+  follows the pin through the anti-alias sections. The logic keeps TRIM and DONE, returns a
+  search in progress to Idle, and raises CAL, so both preamp gates sit on VREF and the tail's
+  restart cannot kick C2. When EN rises the bias restarts at once, and DACEN rises 10 strobes
+  later (two in the synchroniser and a wake count of eight), when the bias has settled. Then
+  the DAC's units see their reference again, CAL falls and decisions count. A search waits
+  200 strobes after EN's synchronised rise, because a gate line that was never charged, or
+  lost its charge, takes up to 20 us at ss_cold to charge from the bias's 1 uA.
 
 Pins
 ----
@@ -56,6 +77,8 @@ VREF         input     reference, 1.0 to 1.4 V
 STROBE       input     decision clock, 10 MHz; OUT follows each rising edge
 FCLK         input     filter clock, 1 MHz or 250 kHz
 RST_N        input     active low; calibration starts when it is released
+EN           input     high to operate, low to power down; acts at once, and the logic synchronises it to STROBE
+HYST1, HYST0 input     static hysteresis setting: 0 off, 1 10 mV, 2 20 mV, 3 40 mV total width
 OUT          output    high when the filtered pin is above VREF
 DONE         output    high once calibration has ended
 TRIM0..TRIM5 output    trim code found by calibration, for test and characterisation
@@ -74,7 +97,8 @@ PIN source impedance           10 kohm          as simulated
 Temperature                    -40 to 105 C
 STROBE                         10 MHz, 50%      1 ns edges; calibration and decisions use the rising edge
 FCLK                           1 MHz or 250 kHz 50% duty, may change while STROBE runs (see Robustness)
-RST_N release                  10 us or more    after VDD is within range
+RST_N release                  20 us or more    after VDD is within range and EN is high, with STROBE running
+EN low (power-down)            10 us or more    at 1 MHz, for C2 to follow a 100 mV step of the pin
 ============================== ================ =====================================================
 
 The filter's corner follows FCLK: 18.75 kHz at 1 MHz and 4.69 kHz at 250 kHz. OUT is valid
@@ -87,6 +111,61 @@ RST_N is released. Other FCLK rates are not supported. In the slow range at 500 
 is 12% off at tt, and interference at twice FCLK moved the filtered level by 5 to 7 mV at 125 and
 550 kHz (ff_hot, schematic). The cancellation of the odd multiples relies on the duty cycle: at
 45% they moved it by 1.0 mV at ff_hot (schematic), against 0.1 mV at 50%.
+
+Hysteresis and power-down
+-------------------------
+
+The hysteresis's width follows the DAC's step, which follows kT/q, so it is narrower cold and
+wider hot. The static widths come from the hyst bench, which nulls the preamp with the steering
+forced each way at code 100000, and the switching widths from the cal bench, which reads both
+thresholds on a staircase of 0.8 mV after calibration with OUT steering the groups, on the
+nominal devices and six mismatch seeds a corner. All are from the signoff run of commit 9371dfc
+with every analog block extracted.
+
+=========== ========== ========== ========== =================== ==================
+Corner      Setting 1  Setting 2  Setting 3  Setting 3, switching Centre, switching
+=========== ========== ========== ========== =================== ==================
+tt          9.61 mV    19.26 mV   38.85 mV   36.8 to 39.2 mV     0.8 mV or less
+ss_cold     8.26 mV    16.56 mV   33.41 mV   31.2 to 33.6 mV     0.4 mV or less
+ff_hot      11.52 mV   23.08 mV   46.56 mV   44.0 to 47.2 mV     0.4 mV or less
+=========== ========== ========== ========== =================== ==================
+
+Setting 0 measured 0.0003 mV or less. The model gives the width as the group's unit count times
+the DAC's mean step, 38.43 mV for setting 3 at tt against 38.85 mV from the transistors
+(schematic, model bench).
+
+EN acts on the analog blocks at once and on the logic through its synchroniser:
+
+================================================ ======================================
+Event                                            Time
+================================================ ======================================
+EN falls to analog current stopped, OUT low      at once, with or without STROBE
+EN rises to the bias restarted                   0.87 us or less to 2% (bias_settling)
+EN rises to DACEN high, OUT valid                10 strobes (two in the synchroniser)
+EN rises to the first of 20 right decisions      1.09 us at every corner (wake_up)
+EN rises to a new search, when one is due        200 strobes after the synchronised rise
+================================================ ======================================
+
+A calibrated part wakes without a new calibration. The wake-up row injects an offset of 28
+codes at the preamp outputs, so the trim lands at code 2 or 58, moves the pin 100 mV while EN
+is low, and puts the pin 5 mV past VREF on the side that an unwoken DAC would get wrong. The
+filtered level at EN's rise lay within 1.2 mV of the pin after 10 us of power-down at 1 MHz.
+The DAC's units keep their gate charge behind the hold switch. Their gates dip by up to 100 mV
+while the drains are down and come back as they recover. Leakage moved the line by 2.6 mV in
+10 ms at ff_hot (schematic, reviewer's run), and no wake-up after a power-down longer than
+10 us was simulated.
+
+With EN low and both clocks stopped the IP draws 6.8 nA at tt and 1.22 uA at ff_hot (supply_off,
+the logic in the kit's cells and held in reset). With STROBE and FCLK left running, the logic's
+registers and the clock buffers draw about 6.2 uA at tt (schematic, reviewer's run).
+
+The curve below shows OUT against a triangle at the preamp input at each setting, untrimmed.
+
+.. figure:: figures/hysteresis_curve.png
+
+   OUT against a triangle of 1 mV a strobe at the preamp input, code 100000, tt, every analog
+   block extracted (``signoff sim signoff/elmcal.toml hyst_curve --corner tt --at
+   hyst=0,1,2,3``, ``make datasheet``).
 
 Electrical characteristics
 --------------------------
@@ -109,7 +188,10 @@ Each curve is drawn by ``doc/figures.py`` or ``model/histogram.py`` from runs th
 ``make datasheet`` and ``make histogram`` made outside CI on the circuits and benches of commit
 f07c815, drawn by the scripts of commit 2a54a0d. Its circuits are those of the commit named in
 the table's note. Of the benches that the curves use, only the delay bench differs: it now finds
-its threshold from 2 mV steps, 0.03 uV off the 0.5 mV steps of the curve's runs.
+its threshold from 2 mV steps, 0.03 uV off the 0.5 mV steps of the curve's runs. The latch, the
+preamp, the bias and the DAC have since gained their power-down devices and the DAC its
+hysteresis groups, which these curves do not hold. The hysteresis curve above is from commit
+9371dfc.
 
 .. figure:: figures/filter_step.png
 
@@ -191,16 +273,19 @@ the stock OpenROAD flow on its own (``make flow``).
 
 .. figure:: figures/elmcal_preamp.png
 
-   Preamp: cross-coupled common-centroid input pair, interdigitated poly loads, tail units.
+   Preamp: cross-coupled common-centroid input pair, interdigitated poly loads, tail units, and
+   the loads' supply switch in three parts on the left.
 
 .. figure:: figures/elmcal_trimdac.png
 
    Trim DAC: common-centroid array of unit sources, each two 0.5/20 um devices in series, with a
-   dummy ring.
+   dummy ring, the hysteresis groups' rows above it inside the same ring, and the steering, dump
+   and hold switches beside the slices.
 
 .. figure:: figures/elmcal_latch.png
 
-   Latch: mirrored StrongARM with its input stage, SR latch and buffers.
+   Latch: mirrored StrongARM with its input stage, SR latch and buffers, and the power-down
+   devices in a band along the top.
 
 .. figure:: figures/elmcal_bias.png
 

@@ -72,7 +72,7 @@ ROWS = {
     "hysteresis_centre": ("Hysteresis centre against VREF", "setting 3 after calibration, 6 seeds "
                           "a corner (project row)", CAL),
     "wake_up": ("EN rise to the first of 20 right decisions", "5 mV past VREF, pin moved 100 mV "
-                "while EN was low, codes near 3 and 59, nominal devices (project row)", CAL),
+                "while EN was low, codes 2 and 58, nominal devices (project row)", CAL),
     "supply_off": ("Supply current with EN low", "STROBE and FCLK stopped, tt (project row)", GATES),
     "supply_off_hot": ("Supply current with EN low, hot", "STROBE and FCLK stopped, ff_hot, "
                        "reported (project row)", GATES),

@@ -5,9 +5,9 @@ The plan was reviewed before design work by reviewers who had only the specifica
 locked rows and the plan. Each finding below was worked through with a concrete failing case
 and the plan was changed. A later review of the benches added D1, a review of the first cut V1
 and V2, a review of the landed design X1 to X3, and a review of the plan beyond the
-specification Y1 to Y5, of which Y2 and Y5 are closed here. The filter's repair had a review of
-its own (Z1 to Z3). The last column names the test or run that covers each finding, or says that
-none does yet.
+specification Y1 to Y5. The filter's repair had a review of its own (Z1 to Z3), and so did the
+hysteresis and power-down (H1 to H9). The last column names the test or run that covers each
+finding, or says that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +251,8 @@ Review of the plan beyond the specification
 -------------------------------------------
 
 One reviewer worked cases through the plan for the filter's repair, hysteresis, power-down and
-CI's cost. Y2 and Y5 concern this change. Y1, Y3 and Y4 concern hysteresis and power-down,
-which are not built yet.
+CI's cost. Y2 and Y5 concern the filter's repair and CI's cost, Y1, Y3 and Y4 hysteresis and
+power-down.
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +263,47 @@ which are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - Y1
+     - With EN low nothing refreshes C2, so on wake-up the filter holds the old pin level. With
+       the pin at VREF - 100 mV, EN low, the pin moved to VREF + 5 mV and EN high, C2 must close
+       105 mV to within 4 mV, 3.3 filter time constants, 28 us at 1 MHz and 111 us at 250 kHz,
+       against 2 us. Leakage of 7.5 pA into 0.83 pF at 105 C also drifts C2 by up to 9 mV a
+       millisecond.
+     - high
+     - With EN low both phases of the filter stay high (static gates, no current), so S1 and S2
+       stay closed and C2 follows the pin through the anti-alias sections.
+     - wake_up at every corner, with the pin moved by 100 mV while EN is low: the filtered level
+       at EN's rise is printed beside the figure (within 1.2 mV of the pin after 10 us at 1 MHz).
+   * - Y3
+     - The bias and the DAC wake slower than the start-up bench shows. From zero current the
+       DAC's correction was 72% at 1.0 us and 98% at 1.77 us, and 98% at 3.66 us with 40 more
+       unit gates on IDAC, so a part with a 15 mV offset is still 7.5 mV off at 2 us. A
+       calibration started at EN's rise votes inside the bias's overshoot, and EN falling
+       mid-search with OUT held low makes every later vote low.
+     - high
+     - The DAC's units keep their gate charge through a power-down behind a hold switch that
+       the logic closes 10 strobes after EN's rise, once the bias has settled. EN is synchronised
+       to STROBEB, EN low returns a search to Idle, and a new search waits a charge count of 200
+       strobes. The hysteresis groups share the held gate line. EN also cuts the start-up leg's
+       pull-up.
+     - wake_up at every corner with the code at 2 and 58 (offsets of 28 codes injected at the
+       preamp outputs). logic_bench: EN falling and rising mid-search, mid-strobe, after
+       DONE and with RST_N, each restarted search ending on the code of an uninterrupted one.
+       bias_settling from EN's rise in the bias's own configuration.
+   * - Y4
+     - Hysteresis by DAC units moves with the unit's input-referred weight (0.99, 0.84 and 1.21
+       mV at tt, ss_cold and ff_hot), so 10, 20 and 40 units land at -16% to +21% of nominal. A
+       staircase in steps of a tenth of the width reads it up to 20% wide. Hysteresis off only
+       while CAL is high leaves it on in reset, so a part above 10 mV never crosses the pre-trim
+       ramp at setting 3.
+     - medium
+     - The groups are enabled only while DONE is high. The width is read statically with the
+       steering forced each way, and on a staircase of a fiftieth of the width with OUT steering
+       it.
+     - hysteresis_width and hysteresis_off (static, every corner), hysteresis_switching and
+       hysteresis_centre (after calibration, six seeds a corner). logic_bench: the enables low
+       before DONE at every setting. One cal run at tt outside CI with setting 3 from power-up
+       gave the pre-trim offset, code and strobes of the run at setting 0.
    * - Y2
      - A fixed anti-alias stage cannot meet FCLK's first harmonics and the corner together. The
        sections passed 0.42, 0.21 and 0.08 of a 100 mVpp square's fundamental at 250 kHz, 500
@@ -346,3 +387,105 @@ MHz on 1 MHz (0.40 mV or less at tt), an FCLK duty of 45% (1.04 mV or less at th
 in the slow range at 105 C (0.021 mV or less), SLOW changing while the filter settles (a dip of
 0.0006 mV), the range switch from 1.0 to 1.4 V at every corner (9.3 kohm or less, 34.7 Mohm or
 more when off) and the logic's count with FCLK stopped and resumed.
+
+Review of hysteresis and power-down
+-----------------------------------
+
+The hysteresis and power-down went to a reviewer who had no part in them, with the
+specification, the architecture, the plan's review and the changed netlists, RTL and benches.
+The reviewer simulated the schematic at tt, ss_cold and ff_hot, with the project's benches and
+throw-away decks for EN ahead of RST_N, EN low at power-up, a 10 ms power-down, a group enabled
+on its own and the clocks left running with EN low, and ran the RTL with EN leading RST_N by 0
+to 104 strobes. H1 and H2 changed the logic, H8 the latch's enable, and the rest the benches, the
+rows or the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - EN rising even one strobe before RST_N's release started the search at once, on a gate
+       line still charging: with EN 100 ns ahead the code was 0 at tt and ss_cold and 1 at
+       ff_hot, against 11 for the same part released with the line charged. A reset with EN
+       high preset the wake count to charged, whether or not EN had been low during it.
+     - high
+     - The wake count runs from EN's synchronised rise through a reset and reads as charged at
+       200. A reset presets it only when it holds 200 or more, which after EN's rise takes the
+       whole count and after power-up is the count's arbitrary value, so only a reset from
+       power-up with EN high skips the wait, under the datasheet's rule for RST_N.
+     - logic_bench: power_up_en_lead_1, _5 and _50 (EN high 1, 5 and 50 strobes ahead of the
+       release), each ending 254 strobes after EN's rise on the uninterrupted code.
+   * - H2
+     - With EN low at power-up, a charge count of 100 strobes was short at ss_cold: the code was
+       9 against 12 with the line charged. The line reached 0.650, 0.726 and 0.739 V 5, 7 and
+       9.9 us after EN's rise, against about 0.77 V, with a time constant near 2 us.
+     - high
+     - A charge count of 200 strobes, 20 us. The datasheet asks for RST_N's release 20 us after
+       VDD and EN are high, in place of 10 us.
+     - logic_bench: the restarted searches wait 200 strobes. The datasheet's operating
+       conditions. No transistor run of the 200-strobe count at ss_cold was made.
+   * - H3
+     - With EN low and STROBE and FCLK still running the IP drew 6.2 uA at tt (6.3 uA with RST_N
+       high), against 6.4 nA with both stopped: the logic's registers, the range counter and the
+       clock buffers keep switching.
+     - medium
+     - None in the circuit. The datasheet gives the power-down current with both clocks stopped
+       and this figure with them running.
+     - The datasheet. supply_off runs with both clocks stopped.
+   * - H4
+     - The static rows can hardly fail: setting 0 reads 0.0001 to 0.0003 mV with every group on
+       VDD, and the static centre 0.005 mV at most by construction. The cal bench raises HYST
+       after DONE, so a logic that enabled the groups in reset or during the search would pass
+       every transistor row.
+     - medium
+     - The switching and centre rows read the width and centre with OUT steering the groups
+       after a real calibration. The logic bench holds the enables low before DONE.
+     - hysteresis_switching and hysteresis_centre, six seeds a corner. logic_bench. One cal run at
+       tt outside CI with setting 3 from power-up.
+   * - H5
+     - The width's margin at ss_cold is thin: static errors of 16.5 to 17.4% against 25%, and on
+       the staircase 32.0 mV (20%) on seed 1.
+     - medium
+     - None yet. The unit's weight follows kT/q over the corners, and a width that holds 25%
+       with more margin needs groups whose current follows temperature the other way.
+     - hysteresis_switching at every corner on six seeds.
+   * - H6
+     - At 105 C, 1.62 V and VREF 1.4 V setting 3 adds about 100 mV to one load's drop (757 to
+       770 mV against 659 to 670 mV at setting 0, ss, tt and ff). The widths still hold (45.1 to
+       46.5 mV).
+     - low
+     - None. The drop at setting 0 already exceeds the architecture's 0.6 V budget there.
+     - Not covered: decide was not run at that corner with the hysteresis on.
+   * - H7
+     - The DAC's comment said that the units' gates keep their level through a power-down. They
+       fall by 76 mV at tt and 99 mV at ff_hot within 0.2 us as the drains collapse, and come
+       back as the drains recover. Leakage then moved the line by 2.6 mV in 10 ms at ff_hot.
+     - low
+     - The comment now says so.
+     - wake_up after 10 us of power-down. No wake-up transient after a longer power-down was run.
+   * - H8
+     - The wake-up figure was set by the wake count (1.09 us at every corner and both codes), and
+       OUT followed decisions on the VREF-shorted input for about 10 strobes after EN rose.
+     - low
+     - The latch follows DACEN, so OUT stays low until the DAC is back. The datasheet gives OUT
+       as valid from DACEN's rise.
+     - wake_up.
+   * - H9
+     - supply_off holds the logic in reset, not in the state after DONE. It measured 6.4 nA at
+       tt and 1218 nA at ff_hot. The preamp's supply switch leaks 90 pA at ff_hot.
+     - low
+     - None. The logic's leakage does not depend much on its state, and a calibration in kit
+       cells costs minutes of CPU.
+     - supply_off and supply_off_hot, in reset.
+
+Held in the reviewer's runs: the sense (after a high decision the threshold lay 16 to 20 mV
+below VREF), the static widths at every corner (tt 2.9 to 3.9%, ss_cold 16.5 to 17.4%, ff_hot
+15.2 to 16.4%), the staircase on the six seeds at tt (36.8 to 40.8 mV, centres 0 to 0.4 mV,
+residuals 0.1 to 0.5 mV), a group enabled on its own (the gate line moved 0.13 mV and the outputs'
+mean 0.07 mV at the input), and EN dropped mid-search on the transistors (OUT 0.7 uV or less,
+CAL high and TRIM 100000 while EN was low, the same code after the restart).

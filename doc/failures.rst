@@ -147,7 +147,7 @@ Power-down and hysteresis
   and 28 codes also drove the calibration to codes 0 and 63, past the trim's reach. The final
   side now follows the sign of the injected offset, chosen from the trim transfer (a high code
   raises the threshold), so that an unwoken DAC reads wrong, and the offset is 28 codes,
-  landing at codes 59 and 3 at tt.
+  landing at codes 58 and 2 (extracted).
 
 Benches
 -------
@@ -186,6 +186,18 @@ Benches
 
 Layout
 ------
+
+* Bias: the first drawing of the power-down devices shorted pgate to ENB, because the extended
+  pgate wire crossed the ENB line on the same metal2. That stretch of pgate is on metal3.
+* Latch: the two halves of the clock driver's new supply net were not joined, so LVS did not
+  merge xm4a/b and xm36a/b, and a poly gate pad sat 0.185 um from its neighbour against 0.21 um.
+  A metal2 bar joins the halves, and the PMOS row moved up by 0.05 um.
+* Trim DAC: with the units' gates on their own net behind the hold switch, 232 fF of the
+  extracted wiring couple IDAC to the units' gate line, from the poly next to each reference
+  unit. While EN is low IDAC falls and the line follows by a few mV, and comes back with IDAC
+  before the hold switch closes, so the wake-up moved from 0.29 to 0.46 us in the block bench.
+* Logic: the flow's detailed placement failed in clock-tree synthesis (DPL-0036) at 85%
+  utilisation with the wake count's registers. The die grew from 60 to 68 um.
 
 * Trim DAC: the first extraction gave 603 nets against 34, because devices made by
   ``magic::gencell_makecell`` after ``units microns`` had no contacts or metal. Each device is

@@ -5,7 +5,9 @@ pin on the 1.8 V core rail. The pin passes through a switched-capacitor low-pass
 resistively loaded NMOS preamplifier and a StrongARM latch strobed at 10 MHz. A 6-bit current
 DAC in the preamp loads cancels the offset. After reset a SystemVerilog state machine shorts
 the preamp inputs to the reference and finds the trim code by successive approximation with
-majority votes, so no firmware is involved. The residual input offset is within 2 mV.
+majority votes, so no firmware is involved. The residual input offset is within 2 mV. Two
+static inputs set a hysteresis of 0, 10, 20 or 40 mV about the trimmed threshold, and EN
+powers the comparator down to nanoamps while it keeps its trim.
 
 ```
           elmcal_scfilt                                  elmcal_preamp                  elmcal_latch
@@ -14,8 +16,8 @@ PIN ─► RC ─ RC ─┬► S1a ─ C1a ─ S2a ─┬─ filtered ─► CAL
 FCLK ─► phases                                   │             │              │ elmcal_trimdac                       │
                                                  │   elmcal_bias ─ IPRE ──────┴──────────────────── IPRE ───┘        │
                                                  │             └─ IDAC ─► ◄── TRIM[5:0], CAL                         │
-RST_N, FCLK ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ───────────────────────────────────────────────┘
-               └─► TRIM[5:0], CAL, DONE, SLOW
+RST_N, FCLK, EN, HYST ─► elmcal_cal (SystemVerilog, clocked by STROBEB) ◄── OUT ─────────────────────────────────────┘
+               └─► TRIM[5:0], CAL, DONE, SLOW, hysteresis group enables, DACEN
 ```
 
 The filter samples the pin into two halves of C1, one on each phase of FCLK, and shares each
@@ -28,6 +30,13 @@ nodes would turn it into an offset that calibration cannot see. All five analog 
 by Magic scripts in `layout/`. The scripts of the bias and the filter take their drawing
 procedures from `layout/draw.tcl`.
 
+The hysteresis is three groups of 10, 10 and 20 units of the trim DAC, which the decision steers
+whole to one preamp output after DONE, so the two thresholds lie 5, 10 or 20 code steps either
+side of the trimmed one. EN low stops the bias and the preamp's loads at once, holds OUT low and
+closes the filter's switches so that C2 follows the pin. The DAC's units keep their gate charge
+behind a switch that the logic closes again 10 strobes after EN rises, once the bias has
+settled, so the comparator is back 1.09 us after EN rises, without a new calibration.
+
 | Filter | Preamp | Trim DAC | Latch | Bias |
 |---|---|---|---|---|
 | ![filter](doc/figures/elmcal_scfilt.png) | ![preamp](doc/figures/elmcal_preamp.png) | ![trim DAC](doc/figures/elmcal_trimdac.png) | ![latch](doc/figures/elmcal_latch.png) | ![bias](doc/figures/elmcal_bias.png) |
@@ -36,64 +45,69 @@ The pictures are rendered from the built GDS by `layout/render.py` (`make layout
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit 443c293, with an empty HOME
-and the shared folder beside it, on 8 cores: 89.8 CPU-minutes and 13.7 minutes of wall
-time, as `.ci/run` printed them. Every configuration ended `SIGNOFF PASS`: the whole IP and the
-filter, preamp, trim DAC, latch and bias on their own. `signoff run` ran every row at tt (1.80
-V, 27 C), ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with
-six fixed mismatch seeds where the row asks for them. The datasheet (`doc/datasheet.rst`) holds
-the same run as its electrical table, written by `doc/datasheet_table.py`. The commits after
-443c293 change documents, the frequencies of `make crossings`, and move one drawing procedure
-of the bias and filter scripts into `layout/draw.tcl`, which left both GDS files equal in
-KLayout's comparison. The last column gives
-the worst figure of the CI run of commit 5bb0bfc, the design before the filter's repair, with
-the filter and the bias from their schematics.
+The figures below were made by `.ci/run` on a clean clone of commit CI_COMMIT, with an empty HOME
+and the shared folder beside it, on 8 cores: CI_CPU CPU-minutes and CI_WALL minutes of wall time, as
+`.ci/run` printed them. Every configuration ended `SIGNOFF PASS`: the whole IP and the filter,
+preamp, trim DAC, latch and bias on their own. `signoff run` ran every row at tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed
+mismatch seeds where the row asks for them. The datasheet (`doc/datasheet.rst`) holds the same
+run as its electrical table, written by `doc/datasheet_table.py`. The last column gives the
+worst figure of the CI run of commit 7ed6028, before hysteresis and power-down.
 
 All five analog blocks were simulated from their extracted layouts. The logic ran as Icarus
-co-simulation behind kit buffers in the cal, decide, func and model benches, and as its Yosys
-netlist of the kit's cells at transistor level in the supply bench. signoff's own table calls a
-row "met on the schematic" where its bench holds a cell with no layout, and the kit's standard
-cells count as such, so the rows of those five benches carry that status.
+co-simulation behind kit buffers in the cal, decide, func, wake and model benches, and as its
+Yosys netlist of the kit's cells at transistor level in the supply and supply_off benches.
+signoff's own table calls a row "met on the schematic" where its bench holds a cell with no
+layout, and the kit's standard cells count as such, so the rows of those benches carry that
+status.
 
 | Row | Limit | Worst figure | Where | Before |
 |---|---|---|---|---|
-| Residual offset after calibration (6 seeds a corner) | 2 mV at most | 0.5 mV | tt, seed 2 | 0.7 mV |
-| Offset before calibration (reported) | none | -3.5 to 4.5 mV | over all seeds | -6.5 to 5.5 mV |
+| Residual offset after calibration (6 seeds a corner) | 2 mV at most | 0.5 mV | ff_hot, seed 5 | 0.5 mV |
+| Offset before calibration (reported) | none | -3.5 to 5.5 mV | over all seeds | -3.5 to 4.5 mV |
 | Strobes from reset release to DONE | 64 at most | 54 | every corner | 54 |
 | Wrong decisions at 5 mV, VCM 1.0 and 1.4 V, with and without ripple | 0 | 0 | every corner | 0 |
-| Strobe to output delay at 10 mV, VCM 1.0 V | 5 ns at most | 1.59 ns | ss_cold | 1.59 ns |
-| Filter corner error at 1 MHz and 250 kHz | 15% at most | 2.7% | ss_cold, 1 MHz | 8.5% |
-| Filter DC error at 1.2 V | 1 mV at most | 0.29 mV | ff_hot, 1 MHz | 0.091 mV |
-| Trim half-range at tt | 28.8 to 35.2 mV | 31.2 mV | tt | 31.3 mV |
+| Strobe to output delay at 10 mV, VCM 1.0 V | 5 ns at most | 1.70 ns | ss_cold | 1.59 ns |
+| Filter corner error at 1 MHz and 250 kHz | 15% at most | 2.7% | ss_cold, 1 MHz | 2.7% |
+| Filter DC error at 1.2 V | 1 mV at most | 0.33 mV | ff_hot, 1 MHz | 0.29 mV |
+| Trim half-range at tt | 28.8 to 35.2 mV | 31.2 mV | tt | 31.2 mV |
 | Trim reach, shorter side | 20 mV at least | 26.4 mV | ss_cold | 26.4 mV |
-| Trim reach, longer side | 45 mV at most | 38.0 mV | ff_hot | 38.1 mV |
-| Supply current, logic as kit cells | 60 uA at most | 27.5 uA | tt | 25.1 uA |
+| Trim reach, longer side | 45 mV at most | 37.9 mV | ff_hot | 38.0 mV |
+| Supply current, logic as kit cells | 60 uA at most | 31.4 uA | tt | 27.5 uA |
 | Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner | 0 |
-| Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.85 us | ss_cold, tramp 0 | 0.99 us |
-| Model's trim code against the transistors' (6 seeds a corner) | 1 at most | 1 | ss_cold, seed 2 | 1 |
-| Logic bench failures, on the model's cases | 0 | 0 of 41 | RTL | 0 of 28 |
+| Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.86 us | ss_cold, tramp 0 | 0.85 us |
+| Model's trim code against the transistors' (6 seeds a corner) | 1 at most | 1 | ss_cold, seed 3 | 1 |
+| Logic bench failures, on the model's cases | 0 | 0 of 69 | RTL | 0 of 41 |
 | Logic outputs unknown after reset | 0 | 0 | RTL | 0 |
 | Logic routing violations, stock OpenROAD flow | 0 | 0 | sky130hd | 0 |
-| Logic setup slack, 5% derate, 100 ns clock | 0 ns at least | 42.2 ns | slow corner | 42.8 ns |
-| Logic hold slack, 5% derate | 0 ns at least | 0.212 ns | fast corner | 0.215 ns |
-| Input-referred noise, estimate (stretch) | 300 uV at most | 202 uV | ff_hot | 201 uV |
-| Offset drift, -40 to 105 C after calibration at 27 C (stretch) | 1 mV at most | 0.049 mV | ff_hot | 0.052 mV |
-| Filtered level shift under pin interference, 250 kHz to 16 MHz (project row) | 5 mV at most | 1.86 mV | ff_hot, 500 kHz on 250 kHz | 1.72 mV, 2 to 16 MHz only |
+| Logic setup slack, 5% derate, 100 ns clock | 0 ns at least | 42.4 ns | slow corner | 42.2 ns |
+| Logic hold slack, 5% derate | 0 ns at least | 0.206 ns | fast corner | 0.212 ns |
+| Input-referred noise, estimate (stretch) | 300 uV at most | 200 uV | ff_hot | 202 uV |
+| Offset drift, -40 to 105 C after calibration at 27 C (stretch) | 1 mV at most | 0.049 mV | ff_hot | 0.049 mV |
+| Filtered level shift under pin interference, 250 kHz to 16 MHz (project row) | 5 mV at most | 1.86 mV | ff_hot, 500 kHz on 250 kHz | 1.86 mV |
+| Hysteresis width, settings 1 to 3, static (project row) | 25% at most | 17.4% | ss_cold, setting 1 | new |
+| Hysteresis width, setting 0, static (project row) | 1 mV at most | 0.0003 mV | ff_hot | new |
+| Hysteresis width, setting 3, OUT steering, 6 seeds a corner (project row) | 25% at most | 22% | ss_cold, seed 4 | new |
+| Hysteresis centre, setting 3, 6 seeds a corner (project row) | 2 mV at most | 0.8 mV | tt, seed 4 | new |
+| EN rise to the first of 20 right decisions, codes 2 and 58 (project row) | 2 us at most | 1.09 us | every corner | new |
+| Supply current with EN low, clocks stopped, tt (project row) | 100 nA at most | 6.8 nA | tt | new |
+| Supply current with EN low, clocks stopped, ff_hot (printed) | none | 1.22 uA | ff_hot | new |
 
 The blocks' own configurations passed with zero DRC errors, an LVS match and their rows:
 
 | Block | Row | Limit | Worst figure | Area |
 |---|---|---|---|---|
 | Filter | corner error from its step at 1 MHz | 15% at most | 2.2%, ff_hot | 6675 um2 |
-| Preamp | differential gain | 7 to 9 | 7.31, ss_cold | 1489 um2 |
-| Trim DAC | mid-scale DNL, mean and 3 sigma of 30 seeds a corner | 0.48 step at most | -0.29 step (mean less 3 sigma), ss_cold | 13606 um2 |
-| Latch | delay with 80 mV at its input | 2.5 ns at most | 1.59 ns, ss_cold | 517 um2 |
-| Bias | settling from zero current and from a 1 us ramp | 1 us at most | 0.85 us, ss_cold | 2517 um2 |
+| Preamp | differential gain | 7 to 9 | 7.31, ss_cold | 1604 um2 |
+| Trim DAC | mid-scale DNL, mean and 3 sigma of 30 seeds a corner | 0.48 step at most | -0.27 step (mean less 3 sigma), ss_cold | 22088 um2 |
+| Latch | delay with 80 mV at its input | 2.5 ns at most | 1.69 ns, ss_cold | 632 um2 |
+| Bias | settling from zero current, from a 1 us ramp and from EN's rise | 1 us at most | 0.87 us, ss_cold, EN's rise | 2517 um2 |
 
 The planted faults were caught: the bias's open start-up leg (bias_startup), the DAC's MSB
-group at half its units (trim_span_typical), the logic's majority sense inverted (logic_bench)
-and the missing via on a preamp input gate (lvs). The model's unit tests catch its own planted
-faults, a swapped latch sign and a doubled DAC weight.
+group at half its units (trim_span_typical), the logic's majority sense inverted (logic_bench),
+the hysteresis's steering pair with its drains swapped (hysteresis_width) and the missing via on
+a preamp input gate (lvs). The model's unit tests catch its own planted faults, a swapped latch
+sign and a doubled DAC weight.
 
 What is still open stands in `signoff/pending`, and CI prints that list.
 
@@ -106,7 +120,7 @@ What is still open stands in `signoff/pending`, and CI prints that list.
 | `make test` | the CI run: builds from source, runs the unit tests, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd into `build/flow`, with slack at the slow and fast corners |
 | `make histogram` | the model's residual at each corner, 1000 draws from the block terms of 30 seeds, into `doc/figures/` (outside CI) |
-| `make datasheet` | the runs behind the datasheet's curves and the curves themselves, into `doc/figures/` (outside CI) |
+| `make datasheet` | the runs behind the datasheet's curves (filter step, interference, trim transfer, hysteresis, delay) and the curves themselves, into `doc/figures/` (outside CI) |
 | `make robustness` | the pin at levels from 0 V to VDD, FCLK switched while running, STROBE paused, RST_N pulsed during calibration, at tt (outside CI) |
 | `make mismatch` | calibration on 12 mismatch seeds other than CI's at each corner, printing each seed's code and residual (outside CI) |
 | `make crossings` | each block's bench at the corners beyond CI's, and the seed and supply-ramp runs of the design review, from `crossings/elmcal_crossings.toml` (outside CI) |
@@ -133,38 +147,35 @@ pending list, and `SIGNOFF FAIL` that something else failed.
 ## Simulation cost
 
 `.ci/run` prints its own CPU and wall time at its end. On a clean clone with 8 cores it took
-89.8 CPU-minutes and 13.7 minutes of wall time for commit 443c293, and 82.4 and 12.1 for commit
-7d709fd, whose benches differ only in the drift and delay decks' step sizes and the DNL row's
-seeds at two more corners (together about 1 CPU-minute less). The spread between the two runs
-is the machine's: the same unit tests took 18.8 s in the first and 3.9 s in the second. Commit
-a25a04e took 172 CPU-minutes and 31.2 minutes. The goal is 80 CPU-minutes and 15 minutes of wall
-time, because a machine three times slower with 2 cores must still finish within CI's 120
-minutes, and its CPU part is not reached yet (`signoff/pending`).
+CI_CPU CPU-minutes and CI_WALL minutes of wall time for commit CI_COMMIT, against 84.1 and 14.4 for
+commit 7ed6028, before hysteresis and power-down. The goal is 80 CPU-minutes and 15 minutes of
+wall time, because a machine three times slower with 2 cores must still finish within CI's 120
+minutes, and it is not reached (`signoff/pending`).
 
-Each bench's CPU time at tt comes from `make cost`, which runs the bench with signoff alone, one
-run after another, for the runs that the rows ask for at tt. The minutes in CI are the summed
-durations of its run folders in the run of 443c293, where 8 runs shared 8 cores.
+Each bench's CPU time at tt comes from `make cost`, which runs the bench with signoff alone at
+tt, for the runs that the rows ask for there; these were run side by side on the 8 cores of the
+machine, commit COST_COMMIT. The minutes in CI are the summed durations of its run folders in the
+CI run of commit CI_COMMIT, where 8 runs shared 8 cores.
 
-| Bench | Runs at tt | CPU at tt (s) | Runs in CI | Minutes in CI |
-|---|---|---|---|---|
-| model | 1 | 71 | 18 | 23.5 |
-| decide | 4 | 367 | 12 | 20.2 |
-| cal | 1 | 48 | 21 | 17.5 |
-| supply | 1 | 375 | 1 | 7.1 |
-| func | 1 | 117 | 3 | 6.3 |
-| alias | 12 | 95 | 36 | 4.8 |
-| filter | 2 | 40 | 6 | 2.0 |
-| logic_flow | 1 | 84 of wall time on 2 cores | 1 | 1.4 |
-| startup | 3 | 18 | 9, and 9 under the start-up fault | 1.0 |
-| delay | 1 | 38 | 1 | 0.7 |
-| drift | 1 | 15 | 3 | 0.6 |
-| noise | 1 | 8 | 3 | 0.1 |
-| trim | 1 | 7 | 3, and 1 under the DAC fault | 0.1 |
+COST_TABLE
 
 The blocks' own configurations, the unit tests, the builds and the extractions take the rest.
-The trim DAC's DNL row runs 30 seeds at each corner (about 45 s of CPU in all).
+The trim DAC's DNL row runs 30 seeds at each corner.
 
-The cuts, each measured at tt on one run with its figures before and after:
+Hysteresis and power-down added cost in three ways:
+
+* New benches: wake (6 runs of 20.2 us of the whole IP, the 9.5 us of power-down cheap because
+  both clocks stop), supply_off (2 runs of 4 us with the logic in kit cells, the clocks stopped
+  after 1 us), hyst (12 operating points) and one operating point in every model run.
+* The cal bench reads the hysteresis's two thresholds after the residual staircase: 3.6 us more
+  in each of its 21 runs, 30% of its length. Its figures feed the switching and centre rows on
+  the six seeds that the residual row already runs, so these rows add no run.
+* Every whole-circuit run holds the DAC's 40 hysteresis units (80 transistors), their switches
+  and inverters and the hold switch, 96 transistors more in the DAC's 423. With the longer
+  run, cal at tt went from 48 s to 77 s alone on an idle machine.
+
+The cuts of the change before, each measured at tt on one run with its figures before and after:
+
 
 * cal: the pre-trim ramp spans 12 mV either side in place of 30 mV, about twice the widest
   pre-trim offset on CI's seeds, and the residual staircase starts after the latest DONE that
@@ -192,11 +203,6 @@ The cuts, each measured at tt on one run with its figures before and after:
   block runs from 51 s to 40 s with the same latch offset.
 * drift sweeps temperature in 5 C steps against its level at 27 C, and delay finds its threshold
   from 2 mV steps. Both took about half the CPU time and gave the same figures to four digits.
-
-Some of the change added cost. The DAC's units are two devices in series, so every
-whole-circuit run simulates 93 more transistors, which took a third more CPU time (123 s
-against 92 s for the fine cal deck). The alias row runs 36 runs in place of 18. The filter and the
-bias are extracted, which added about 10% to cal, and each has its own configuration.
 
 ## Layout of the project
 
