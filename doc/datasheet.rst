@@ -119,7 +119,7 @@ The hysteresis's width follows the DAC's step, which follows kT/q, so it is narr
 wider hot. The static widths come from the hyst bench, which nulls the preamp with the steering
 forced each way at code 100000, and the switching widths from the cal bench, which reads both
 thresholds on a staircase of 0.8 mV after calibration with OUT steering the groups, on the
-nominal devices and six mismatch seeds a corner. All are from the signoff run of commit 9371dfc
+nominal devices and six mismatch seeds a corner. All are from the CI run of commit 534eff1,
 with every analog block extracted.
 
 =========== ========== ========== ========== =================== ==================

@@ -45,8 +45,8 @@ The pictures are rendered from the built GDS by `layout/render.py` (`make layout
 
 ## Results
 
-The figures below were made by `.ci/run` on a clean clone of commit CI_COMMIT, with an empty HOME
-and the shared folder beside it, on 8 cores: CI_CPU CPU-minutes and CI_WALL minutes of wall time, as
+The figures below were made by `.ci/run` on a clean clone of commit 534eff1, with an empty HOME
+and the shared folder beside it, on 8 cores: 155.6 CPU-minutes and 22.6 minutes of wall time, as
 `.ci/run` printed them. Every configuration ended `SIGNOFF PASS`: the whole IP and the filter,
 preamp, trim DAC, latch and bias on their own. `signoff run` ran every row at tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C, passives high) and ff_hot (1.98 V, 105 C, passives low), with six fixed
@@ -147,17 +147,36 @@ pending list, and `SIGNOFF FAIL` that something else failed.
 ## Simulation cost
 
 `.ci/run` prints its own CPU and wall time at its end. On a clean clone with 8 cores it took
-CI_CPU CPU-minutes and CI_WALL minutes of wall time for commit CI_COMMIT, against 84.1 and 14.4 for
+155.6 CPU-minutes and 22.6 minutes of wall time for commit 534eff1, against 84.1 and 14.4 for
 commit 7ed6028, before hysteresis and power-down. The goal is 80 CPU-minutes and 15 minutes of
 wall time, because a machine three times slower with 2 cores must still finish within CI's 120
 minutes, and it is not reached (`signoff/pending`).
 
 Each bench's CPU time at tt comes from `make cost`, which runs the bench with signoff alone at
-tt, for the runs that the rows ask for there; these were run side by side on the 8 cores of the
-machine, commit COST_COMMIT. The minutes in CI are the summed durations of its run folders in the
-CI run of commit CI_COMMIT, where 8 runs shared 8 cores.
+tt, for the runs that the rows ask for there. These were run side by side on the 8 cores of the
+machine, on commit 534eff1, which inflates the CPU time: cal took 126 s there and 77 s alone on
+an idle machine, and one decide run without ripple 91 s alone. The minutes in CI are the summed
+durations of its run folders in the CI run of commit 534eff1, where 8 runs shared 8 cores; the
+faults' runs are not in them.
 
-COST_TABLE
+| Bench | Runs at tt | CPU at tt, side by side (s) | Runs in CI | Minutes in CI |
+|---|---|---|---|---|
+| model | 1 | 160 | 18 | 41.6 |
+| cal | 1 | 126 | 21 | 33.8 |
+| decide | 4 | 557 | 12 | 32.7 |
+| supply | 1 | 695 | 1 | 12.8 |
+| func | 1 | 231 | 3 | 10.0 |
+| wake | 2 | 183 | 6 | 7.2 |
+| alias | 12 | 90 | 36 | 4.2 |
+| supply_off | 1 | 118 | 2 | 3.3 |
+| filter | 2 | 42 | 6, and 3 in the filter's configuration | 2.4 |
+| logic_flow | 1 | not measured | 1 | 1.7 |
+| drift | 1 | 27 | 3 | 1.0 |
+| startup | 3 | 20 | 9, and 12 in the bias's configuration | 1.0 |
+| delay | 1 | 76 | 1 | 0.7 |
+| hyst | 4 | 19 | 12 | 0.4 |
+| noise | 1 | 13 | 3 | 0.1 |
+| trim | 1 | 10 | 3 | 0.1 |
 
 The blocks' own configurations, the unit tests, the builds and the extractions take the rest.
 The trim DAC's DNL row runs 30 seeds at each corner.
@@ -173,6 +192,11 @@ Hysteresis and power-down added cost in three ways:
 * Every whole-circuit run holds the DAC's 40 hysteresis units (80 transistors), their switches
   and inverters and the hold switch, 96 transistors more in the DAC's 423. With the longer
   run, cal at tt went from 48 s to 77 s alone on an idle machine.
+
+In CI the whole-circuit benches took 60 to 120% more minutes than in the run of 7ed6028 (model
+25.7 to 41.6, cal 15.3 to 33.8, decide 19.5 to 32.7, supply 8.4 to 12.8). The extra transistors
+and the longer cal runs explain part of that. One decide run alone took 91 s, where the mean of
+the four at tt had been 92 s, so the rest of the rise in CI has not been traced here.
 
 The cuts of the change before, each measured at tt on one run with its figures before and after:
 
