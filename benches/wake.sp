@@ -12,7 +12,6 @@ elmcal wake-up from power-down, time from EN's rise to the first of 20 right dec
 .param offset_steps=28
 .csparam offset_steps={offset_steps}
 .param fclk=1e6
-.csparam toff=6u
 .csparam ton=16u
 .csparam tstop=20.2u
 

@@ -47,9 +47,9 @@ module elmcal_cal #(
     // WakeStrobes, when the DAC and the hysteresis return, and on to ChargeStrobes, which a search
     // waits for: a power-down that is long or began at power-up leaves the DAC's gate line
     // discharged, and the bias's microamp takes up to 20 us to charge it at ss_cold. After
-    // power-up the count may hold any value. One beyond the charge count reads as charged, so a
-    // reset with EN high from power-up, held as long as the datasheet asks, is awake at its
-    // release and the search starts at once.
+    // power-up the count may hold any value, and one at or beyond the charge count reads as
+    // charged, so a reset with EN high from power-up, held as long as the datasheet asks, is
+    // awake at its release and the search starts at once.
     logic [1:0]          en_pipe;
     logic                en_sync;
     logic [WakeBits-1:0] wake_count;
@@ -130,27 +130,27 @@ module elmcal_cal #(
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            state     <= Idle;
-            trim      <= 6'b100000;
+            state      <= Idle;
+            trim       <= 6'b100000;
             cal_search <= 1'b0;
-            done      <= 1'b0;
-            bit_index <= 3'd5;
-            strobe    <= '0;
-            ones      <= '0;
+            done       <= 1'b0;
+            bit_index  <= 3'd5;
+            strobe     <= '0;
+            ones       <= '0;
         end else if (!awake && state != Finished) begin
             // asleep or waking: back to Idle with the reset code, and no vote counted
-            state <= Idle;
-            trim  <= 6'b100000;
+            state      <= Idle;
+            trim       <= 6'b100000;
             cal_search <= 1'b0;
         end else begin
             case (state)
                 Idle: begin
                     if (charged) begin
                         cal_search <= 1'b1;
-                        bit_index <= 3'd5;
-                        strobe    <= '0;
-                        ones      <= '0;
-                        state     <= Settle;
+                        bit_index  <= 3'd5;
+                        strobe     <= '0;
+                        ones       <= '0;
+                        state      <= Settle;
                     end
                 end
 
