@@ -5,8 +5,10 @@ elmcal is a clocked comparator for a microcontroller pin on the 1.8 V core rail 
 compares the pin, low-pass filtered by a switched-capacitor filter, with a reference VREF on
 every rising edge of STROBE, and gives the result on OUT. After reset release it trims its own
 input offset in 54 strobes, with no firmware, to within 2 mV. Two static inputs select a
-hysteresis of 0, 10, 20 or 40 mV about the trimmed threshold, and EN powers the comparator down
-while it keeps its trim.
+hysteresis of 0, 10, 20 or 40 mV about the trimmed threshold, and EN powers the comparator down.
+After a power-down of up to 10 us, the longest simulated, OUT is valid 10 strobes after EN rises
+without a new calibration. A longer power-down keeps the trim code, but a new calibration must
+end before OUT is used (see Hysteresis and power-down).
 
 Block diagram
 -------------
@@ -87,19 +89,20 @@ TRIM0..TRIM5 output    trim code found by calibration, for test and characterisa
 Operating conditions
 --------------------
 
-============================== ================ =====================================================
-Condition                      Range            Note
-============================== ================ =====================================================
-Supply VDD                     1.62 to 1.98 V   100 mVpp ripple at 3.3 MHz inside this range
-Input and reference (VREF)     1.0 to 1.4 V     common mode of PIN and VREF
-VREF source impedance          1 kohm or less   as simulated; VREF feeds the preamp's gate only
-PIN source impedance           10 kohm          as simulated
-Temperature                    -40 to 105 C
-STROBE                         10 MHz, 50%      1 ns edges; calibration and decisions use the rising edge
-FCLK                           1 MHz or 250 kHz 50% duty, may change while STROBE runs (see Robustness)
-RST_N release                  20 us or more    after VDD is within range and EN is high, with STROBE running
-EN low (power-down)            10 us or more    at 1 MHz, for C2 to follow a 100 mV step of the pin
-============================== ================ =====================================================
+================================ ================ ========================================================
+Condition                        Range            Note
+================================ ================ ========================================================
+Supply VDD                       1.62 to 1.98 V   100 mVpp ripple at 3.3 MHz inside this range
+Input and reference (VREF)       1.0 to 1.4 V     common mode of PIN and VREF
+VREF source impedance            1 kohm or less   as simulated; VREF feeds the preamp's gate only
+PIN source impedance             10 kohm          as simulated
+Temperature                      -40 to 105 C
+STROBE                           10 MHz, 50%      1 ns edges; calibration and decisions use the rising edge
+FCLK                             1 MHz or 250 kHz 50% duty, may change while STROBE runs (see Robustness)
+RST_N release                    20 us or more    after VDD is within range and EN is high, with STROBE running
+EN low (power-down)              10 us or more    at 1 MHz, for C2 to follow a 100 mV step of the pin
+EN low, waking without RST_N     10 us at most    the longest simulated; after a longer one, calibrate again
+================================ ================ ========================================================
 
 The filter's corner follows FCLK: 18.75 kHz at 1 MHz and 4.69 kHz at 250 kHz. OUT is valid
 from 5 ns after a rising STROBE edge until the next one. DONE rises 54 strobes after RST_N is
@@ -122,13 +125,13 @@ thresholds on a staircase of 0.8 mV after calibration with OUT steering the grou
 nominal devices and six mismatch seeds a corner. All are from the CI run of commit 534eff1,
 with every analog block extracted.
 
-=========== ========== ========== ========== =================== ==================
-Corner      Setting 1  Setting 2  Setting 3  Setting 3, switching Centre, switching
-=========== ========== ========== ========== =================== ==================
-tt          9.61 mV    19.26 mV   38.85 mV   36.8 to 39.2 mV     0.8 mV or less
-ss_cold     8.26 mV    16.56 mV   33.41 mV   31.2 to 33.6 mV     0.4 mV or less
-ff_hot      11.52 mV   23.08 mV   46.56 mV   44.0 to 47.2 mV     0.4 mV or less
-=========== ========== ========== ========== =================== ==================
+=========== ========== ========== ========== ==================== ==================
+Corner      Setting 1  Setting 2  Setting 3  Setting 3, switching  Centre, switching
+=========== ========== ========== ========== ==================== ==================
+tt          9.61 mV    19.26 mV   38.85 mV   36.8 to 39.2 mV      0.8 mV or less
+ss_cold     8.26 mV    16.56 mV   33.41 mV   31.2 to 33.6 mV      0.4 mV or less
+ff_hot      11.52 mV   23.08 mV   46.56 mV   44.0 to 47.2 mV      0.4 mV or less
+=========== ========== ========== ========== ==================== ==================
 
 Setting 0 measured 0.0003 mV or less. The model gives the width as the group's unit count times
 the DAC's mean step, 38.43 mV for setting 3 at tt against 38.85 mV from the transistors
@@ -136,28 +139,40 @@ the DAC's mean step, 38.43 mV for setting 3 at tt against 38.85 mV from the tran
 
 EN acts on the analog blocks at once and on the logic through its synchroniser:
 
-================================================ ======================================
+================================================ =========================================================
 Event                                            Time
-================================================ ======================================
+================================================ =========================================================
 EN falls to analog current stopped, OUT low      at once, with or without STROBE
 EN rises to the bias restarted                   0.87 us or less to 2% (bias_settling)
-EN rises to DACEN high, OUT valid                10 strobes (two in the synchroniser)
-EN rises to the first of 20 right decisions      1.09 us at every corner (wake_up)
+EN rises to DACEN high                           10 strobes (two in the synchroniser)
+EN rises to OUT valid, after 10 us of EN low     10 strobes, at DACEN's rise
+EN rises to the first of 20 right decisions      1.09 us at every corner, after 10 us of EN low (wake_up)
 EN rises to a new search, when one is due        200 strobes after the synchronised rise
-================================================ ======================================
+================================================ =========================================================
 
-A calibrated part wakes without a new calibration. The wake-up row injects an offset of 28
-codes at the preamp outputs, so the trim lands at code 2 or 58, moves the pin 100 mV while EN
-is low, and puts the pin 5 mV past VREF on the side that an unwoken DAC would get wrong. The
-filtered level at EN's rise lay within 1.2 mV of the pin after 10 us of power-down at 1 MHz.
-The DAC's units keep their gate charge behind the hold switch. Their gates dip by up to 100 mV
-while the drains are down and come back as they recover. Leakage moved the line by 2.6 mV in
-10 ms at ff_hot (schematic, reviewer's run), and no wake-up after a power-down longer than
-10 us was simulated.
+After a power-down of up to 10 us, the longest simulated, a calibrated part wakes without a
+new calibration. The wake-up row injects an offset of 28 codes at the preamp outputs, so the
+trim lands at code 2 or 58, holds EN low for 10 us, moves the pin 100 mV while EN is low, and
+puts the pin 5 mV past VREF on the side that an unwoken DAC would get wrong. The filtered level
+at EN's rise lay within 1.2 mV of the pin after 10 us of power-down at 1 MHz. The DAC's units
+keep their gate charge behind the hold switch. Their gates dip by up to 100 mV while the drains
+are down and come back as they recover.
+
+A longer power-down keeps the trim code, but the units' gate line leaks behind the open hold
+switch, by 2.6 mV in 10 ms at ff_hot (schematic, reviewer's run). The logic raises DACEN
+10 strobes after EN rises whatever the length of the power-down, and only a new search waits
+for the 200-strobe charge count. In a run of the extracted core outside the project's benches,
+with the gate line discharged at EN's rise as after a power-down long enough to drain it, and
+DACEN and CAL driven as the logic drives them, decisions after DACEN rose were wrong until the
+line had recharged, at tt, ss_cold and ff_hot. After a power-down longer than 10 us, a new
+calibration by RST_N must therefore end (DONE high) before OUT is used. Its search waits until
+200 strobes after EN's synchronised rise, so the line has recharged when it starts.
 
 With EN low and both clocks stopped the IP draws 6.8 nA at tt and 1.22 uA at ff_hot (supply_off,
 the logic in the kit's cells and held in reset). With STROBE and FCLK left running, the logic's
-registers and the clock buffers draw about 6.2 uA at tt (schematic, reviewer's run).
+registers and the clock buffers draw about 6.2 uA at tt (schematic, reviewer's run). That figure
+also comes from the kit's cell netlists, which carry no junction areas or wire loads, so it
+understates the logic's switching current.
 
 The curve below shows OUT against a triangle at the preamp input at each setting, untrimmed.
 
@@ -176,8 +191,9 @@ mismatch seeds where the row asks for them, except where a row names its corner.
 from the CI run (``signoff run``) named below the table, and the table is written from that
 run by ``doc/datasheet_table.py``. The Source column says what each row's bench held. Every
 analog block was extracted from its layout. The logic was co-simulated in Icarus or, in the
-supply bench, simulated as the kit's cells at transistor level. The model's row compares the
-model, built on block runs, with the transistors' calibration.
+supply benches, simulated at transistor level from the kit's cell netlists, which carry no
+junction areas or wire loads, so the supply current understates the logic's switching current.
+The model's row compares the model, built on block runs, with the transistors' calibration.
 
 .. include:: datasheet_table.rst
 

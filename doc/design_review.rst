@@ -489,3 +489,47 @@ below VREF), the static widths at every corner (tt 2.9 to 3.9%, ss_cold 16.5 to 
 residuals 0.1 to 0.5 mV), a group enabled on its own (the gate line moved 0.13 mV and the outputs'
 mean 0.07 mV at the input), and EN dropped mid-search on the transistors (OUT 0.7 uV or less,
 CAL high and TRIM 100000 while EN was low, the same code after the restart).
+
+Review of the documents after hysteresis and power-down
+-------------------------------------------------------
+
+A reading of the README and the datasheet against the circuits and the benches, with runs of
+the extracted core and of the supply bench outside the project's benches, found three statements
+that hold under fewer conditions than they give. None moves a row of the specification, so only
+the documents changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The documents said that a calibrated part wakes without a new calibration, with no bound
+       on the power-down. With the DAC's gate line discharged at EN's rise, as after a
+       power-down long enough to drain it, and DACEN and CAL driven as the logic drives them,
+       decisions after DACEN rose were wrong until the line had recharged, at tt, ss_cold and
+       ff_hot (extracted core). The same case after 10 us of power-down had none wrong.
+     - medium
+     - The README and the datasheet bound the wake-up without a calibration at 10 us of
+       power-down, the longest simulated, and ask for a new calibration by RST_N after a longer
+       one. Its search waits for the 200-strobe charge count.
+     - wake_up after 10 us of power-down. No bench of the project runs a longer one.
+   * - P2
+     - The supply current comes from the kit's cell netlists for the logic, which carry no
+       junction areas or wire loads. With the kit cells' junction areas and wiring taken from
+       their extraction, the same bench drew clearly more at tt, within the limit.
+     - low
+     - The README's results row and the datasheet say that the figure understates the logic's
+       switching current, and so does the datasheet for the current with the clocks running.
+     - supply, on the kit's netlists. Not covered with the cells extracted.
+   * - P3
+     - The README gave the offset drift without the datasheet's condition that the latch's
+       offset is left out. With the latch included the drift is larger, and still within the
+       stretch goal.
+     - low
+     - The README's row carries the condition.
+     - drift, without the latch.

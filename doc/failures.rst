@@ -148,6 +148,14 @@ Power-down and hysteresis
   side now follows the sign of the injected offset, chosen from the trim transfer (a high code
   raises the threshold), so that an unwoken DAC reads wrong, and the offset is 28 codes,
   landing at codes 58 and 2 (extracted).
+* The datasheet and the README first said that a calibrated part wakes without a new
+  calibration, with no bound on the power-down, where the wake bench holds EN low for 10 us
+  only. Behind the open hold switch the units' gate line leaks, and the logic raises DACEN
+  10 strobes after EN rises however long EN was low. In a run of the extracted core outside the
+  project's benches, with the line discharged at EN's rise, decisions after DACEN rose were wrong
+  until the line had recharged. The documents now bound the wake-up without a calibration at
+  10 us of power-down, the longest simulated, and ask for a new calibration by RST_N after a
+  longer one. The circuit and the logic are unchanged.
 
 Benches
 -------

@@ -7,7 +7,9 @@ DAC in the preamp loads cancels the offset. After reset a SystemVerilog state ma
 the preamp inputs to the reference and finds the trim code by successive approximation with
 majority votes, so no firmware is involved. The residual input offset is within 2 mV. Two
 static inputs set a hysteresis of 0, 10, 20 or 40 mV about the trimmed threshold, and EN
-powers the comparator down to nanoamps while it keeps its trim.
+powers the comparator down to nanoamps. After a power-down of up to 10 us, the longest
+simulated, it keeps its trim and works again without a new calibration. A longer power-down
+keeps the trim code, but OUT must not be used until a new calibration has ended.
 
 ```
           elmcal_scfilt                                  elmcal_preamp                  elmcal_latch
@@ -35,7 +37,14 @@ whole to one preamp output after DONE, so the two thresholds lie 5, 10 or 20 cod
 side of the trimmed one. EN low stops the bias and the preamp's loads at once, holds OUT low and
 closes the filter's switches so that C2 follows the pin. The DAC's units keep their gate charge
 behind a switch that the logic closes again 10 strobes after EN rises, once the bias has
-settled, so the comparator is back 1.09 us after EN rises, without a new calibration.
+settled. After a power-down of up to 10 us, the longest simulated, the comparator is back
+1.09 us after EN rises, without a new calibration. Behind the open switch the units' gate line
+leaks (2.6 mV in 10 ms at ff_hot, schematic, reviewer's run), and the logic closes the switch
+10 strobes after EN rises whatever the length of the power-down. In a run of the extracted core
+outside the project's benches, with the gate line discharged at EN's rise as after a long
+power-down, decisions after the switch closed were wrong until the line had recharged. After a
+power-down longer than 10 us, a new calibration by RST_N must therefore end (DONE high) before
+OUT is used. Its search waits until 200 strobes after EN's rise, so the line has recharged.
 
 | Filter | Preamp | Trim DAC | Latch | Bias |
 |---|---|---|---|---|
@@ -56,7 +65,9 @@ worst figure of the CI run of commit 7ed6028, before hysteresis and power-down.
 
 All five analog blocks were simulated from their extracted layouts. The logic ran as Icarus
 co-simulation behind kit buffers in the cal, decide, func, wake and model benches, and as its
-Yosys netlist of the kit's cells at transistor level in the supply and supply_off benches.
+Yosys netlist of the kit's cells at transistor level in the supply and supply_off benches. The
+kit's cell netlists carry no junction areas or wire loads, so the supply current understates the
+logic's switching current.
 signoff's own table calls a row "met on the schematic" where its bench holds a cell with no
 layout, and the kit's standard cells count as such, so the rows of those benches carry that
 status.
@@ -73,7 +84,7 @@ status.
 | Trim half-range at tt | 28.8 to 35.2 mV | 31.2 mV | tt | 31.2 mV |
 | Trim reach, shorter side | 20 mV at least | 26.4 mV | ss_cold | 26.4 mV |
 | Trim reach, longer side | 45 mV at most | 37.9 mV | ff_hot | 38.0 mV |
-| Supply current, logic as kit cells | 60 uA at most | 31.4 uA | tt | 27.5 uA |
+| Supply current, logic from the kit's cell netlists, which carry no junction areas or wire loads and so understate its switching current | 60 uA at most | 31.4 uA | tt | 27.5 uA |
 | Whole IP, wrong decisions (tt row and corners row) | 0 | 0 | every corner | 0 |
 | Bias settling, tramp 0, 1 us and 1 ms | 10 us at most | 0.86 us | ss_cold, tramp 0 | 0.85 us |
 | Model's trim code against the transistors' (6 seeds a corner) | 1 at most | 1 | ss_cold, seed 3 | 1 |
@@ -83,7 +94,7 @@ status.
 | Logic setup slack, 5% derate, 100 ns clock | 0 ns at least | 42.4 ns | slow corner | 42.2 ns |
 | Logic hold slack, 5% derate | 0 ns at least | 0.206 ns | fast corner | 0.212 ns |
 | Input-referred noise, estimate (stretch) | 300 uV at most | 200 uV | ff_hot | 202 uV |
-| Offset drift, -40 to 105 C after calibration at 27 C (stretch) | 1 mV at most | 0.049 mV | ff_hot | 0.049 mV |
+| Offset drift, -40 to 105 C after calibration at 27 C, the latch's offset left out (stretch) | 1 mV at most | 0.049 mV | ff_hot | 0.049 mV |
 | Filtered level shift under pin interference, 250 kHz to 16 MHz (project row) | 5 mV at most | 1.86 mV | ff_hot, 500 kHz on 250 kHz | 1.86 mV |
 | Hysteresis width, settings 1 to 3, static (project row) | 25% at most | 17.4% | ss_cold, setting 1 | new |
 | Hysteresis width, setting 0, static (project row) | 1 mV at most | 0.0003 mV | ff_hot | new |
