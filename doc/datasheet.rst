@@ -166,7 +166,8 @@ with the gate line discharged at EN's rise as after a power-down long enough to 
 DACEN and CAL driven as the logic drives them, decisions after DACEN rose were wrong until the
 line had recharged, at tt, ss_cold and ff_hot. After a power-down longer than 10 us, a new
 calibration by RST_N must therefore end (DONE high) before OUT is used. Its search waits until
-200 strobes after EN's synchronised rise, so the line has recharged when it starts.
+200 strobes after EN's synchronised rise, the charge count sized above for the line to recharge.
+No recalibration after a long power-down was simulated.
 
 With EN low and both clocks stopped the IP draws 6.8 nA at tt and 1.22 uA at ff_hot (supply_off,
 the logic in the kit's cells and held in reset). With STROBE and FCLK left running, the logic's

@@ -7,9 +7,9 @@ DAC in the preamp loads cancels the offset. After reset a SystemVerilog state ma
 the preamp inputs to the reference and finds the trim code by successive approximation with
 majority votes, so no firmware is involved. The residual input offset is within 2 mV. Two
 static inputs set a hysteresis of 0, 10, 20 or 40 mV about the trimmed threshold, and EN
-powers the comparator down to nanoamps. After a power-down of up to 10 us, the longest
-simulated, it keeps its trim and works again without a new calibration. A longer power-down
-keeps the trim code, but OUT must not be used until a new calibration has ended.
+powers the comparator down to nanoamps. The trim code is kept through a power-down. After one
+of up to 10 us, the longest simulated, the comparator works again without a new calibration,
+and after a longer one OUT must not be used until a new calibration has ended.
 
 ```
           elmcal_scfilt                                  elmcal_preamp                  elmcal_latch
@@ -44,7 +44,8 @@ leaks (2.6 mV in 10 ms at ff_hot, schematic, reviewer's run), and the logic clos
 outside the project's benches, with the gate line discharged at EN's rise as after a long
 power-down, decisions after the switch closed were wrong until the line had recharged. After a
 power-down longer than 10 us, a new calibration by RST_N must therefore end (DONE high) before
-OUT is used. Its search waits until 200 strobes after EN's rise, so the line has recharged.
+OUT is used. Its search waits until 200 strobes after EN's rise, a count sized for the line to
+recharge from the bias's 1 uA at ss_cold. That wait was not simulated after a long power-down.
 
 | Filter | Preamp | Trim DAC | Latch | Bias |
 |---|---|---|---|---|
